@@ -1,0 +1,88 @@
+# ------------------------------------------------------------------------------
+# Makefile                 poplar-strip build, benches and tests
+# ------------------------------------------------------------------------------
+
+SHELL        := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK   := ihp-sg13g2
+PYTHON       ?= python3
+XSCHEMRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG       := signoff/strip.toml
+CORNERS      := tt ss_cold ss_hot ff_hot
+
+
+.DELETE_ON_ERROR:
+
+LEAVES       := bias lnta phases sampler gm_if csbpf header
+NETLISTS     := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlists rtl chain test unit logic-test signoff blocks iip3 clean
+
+all: netlists rtl chain
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem leaves some runs without a netlist where HOME has no .xschem folder
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(abspath $(@D)) -N $(@F) $< > $(@D)/$*.xschem.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $(@D)/$*.xschem.log)"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Sequencer
+# ------------------------------------------------------------------------------
+
+RTL := rtl/sequencer.sv
+
+rtl: build/rtl/sequencer.vvp build/rtl/sequencer_cells.spice
+
+build/rtl/sequencer.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(RTL)
+
+build/rtl/sequencer_cells.spice: $(RTL) rtl/synth.ys rtl/cells_to_spice.py
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l $(@D)/synth.log -s rtl/synth.ys
+	$(PYTHON) rtl/cells_to_spice.py $(@D)/sequencer_cells.v > $@
+
+logic-test: $(RTL) tb/sequencer_tb.sv
+	@mkdir -p build/tb
+	iverilog -g2012 -o build/tb/sequencer_tb.vvp $(RTL) tb/sequencer_tb.sv
+	vvp -n build/tb/sequencer_tb.vvp | tee build/tb/sequencer_tb.log
+	@grep -q '^sequencer_tb PASS' build/tb/sequencer_tb.log
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+chain: netlists rtl
+	signoff sim $(CONFIG) chain --corner tt
+
+# gm, RF ratio, output resistance and leak share of each block at the four corners
+BLOCK_BENCHES := lnta_ac gm_if_ac sampler_pole csbpf_pole phases_timing header_drop
+
+blocks: netlists
+	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+unit:
+	$(PYTHON) -m unittest discover -s measure -p 'test_*.py'
+
+test: netlists rtl unit logic-test signoff
+
+signoff: netlists rtl
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

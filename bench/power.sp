@@ -1,0 +1,46 @@
+* poplar-strip active power: wanted tone, sequencer at transistor level
+* ------------------------------------------------------------------------------
+* power.sp                 supply power of the whole macro while receiving
+* ------------------------------------------------------------------------------
+
+.include ../spice/poplar_strip.spice
+.include ../build/rtl/sequencer_cells.spice
+
+.param fclk=1735.68e6
+.param amp_wanted=2e-3
+.param t_en=20e-9
+.param flo='fclk/4'
+.param fif='fclk/64'
+.param t_window='4/fif'
+
+vdd      vdd     0       {vdd}
+ven      en_src  0       pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
+ren      en_src  en      50
+vclk     clk_s   0       pulse(0 {vdd} {t_en} 60p 60p {0.5/fclk-60p} {1/fclk})
+rclk     clk_s   clk4    50
+
+vwant    rf_1    0       sin(0 {amp_wanted} {flo+fif})
+rs       rf_1    rf_2    50
+cc       rf_2    rf_in   100p
+
+xstrip rf_in clk4 en ready if_ip if_in if_qp if_qn if_clk vdd 0 poplar_strip
+
+xload1 if_ip 0 cap_cmim w=18.26u l=18.26u
+xload2 if_in 0 cap_cmim w=18.26u l=18.26u
+xload3 if_qp 0 cap_cmim w=18.26u l=18.26u
+xload4 if_qn 0 cap_cmim w=18.26u l=18.26u
+
+.option method=gear reltol=1e-3
+.tran 20p 450n 0 20p
+
+* supply power and the clock power that the bench delivers into the clk4 pin
+.meas tran supply_w avg par('-v(vdd)*i(vdd)') from={450n-t_window} to=450n
+.meas tran clock_w  avg par('v(clk4)*(v(clk_s)-v(clk4))/50') from={450n-t_window} to=450n
+.meas tran active_mw param='(supply_w+clock_w)*1e3'
+.meas tran clock_mw  param='clock_w*1e3'
+
+.control
+set num_threads=1
+save vdd vdd#branch clk4 clk_s
+run
+.endc

@@ -1,0 +1,133 @@
+# ------------------------------------------------------------------------------
+# chain.py                 gain, centre, rejection and settling of the chain
+# ------------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from table import MeasureError, crossings, main, parameters, read, run_folder, sample, tone
+
+WINDOW_PERIODS = 4
+SAMPLES_PER_IF = 16
+RUN_EDGES = 10
+READY_EDGES = 22
+SETTLE_DB = 1.0
+
+
+def db(value):
+    return 20 * np.log10(value)
+
+
+def read_instants(data, level, t_lo):
+    """smp rising edges at the LO rate, each with three quarters of a cycle of run left after it."""
+    edges = crossings(data["time"], data["smp"], level)
+    edges = edges[edges + 0.75 * t_lo <= data["time"][-1]]
+    if len(edges) < WINDOW_PERIODS * SAMPLES_PER_IF + 1:
+        raise MeasureError(f"only {len(edges)} smp edges, fewer than {WINDOW_PERIODS} IF periods")
+    spacing = np.diff(edges[-WINDOW_PERIODS * SAMPLES_PER_IF:])
+    if np.max(np.abs(spacing / t_lo - 1)) > 0.02:
+        raise MeasureError(f"smp edges are not one LO cycle apart (spacing {spacing.min():.4g} to {spacing.max():.4g} s)")
+    return edges
+
+
+def complex_output(data, instants):
+    return sample(data["time"], data["zi"], instants) + 1j * sample(data["time"], data["zq"], instants)
+
+
+def gain_at(data, instants, frequency, amplitude):
+    return abs(tone(instants, complex_output(data, instants), frequency)) / amplitude
+
+
+def parabola_peak(frequencies, gains_db):
+    a, b, _ = np.polyfit(frequencies, gains_db, 2)
+    if a >= 0:
+        raise MeasureError(f"the passband gains {np.round(gains_db, 2).tolist()} dB have no peak")
+    return -b / (2 * a)
+
+
+def edge_counts(data, level, t_en):
+    clock = crossings(data["time"], data["clk_seq"], level)
+    counts = []
+    for name in ("run", "ready"):
+        rises = crossings(data["time"], data[name], level)
+        rises = rises[rises > t_en]
+        if not len(rises):
+            raise MeasureError(f"{name} never rises after en")
+        counts.append(int(np.sum((clock > t_en) & (clock < rises[0]))))
+    return counts
+
+
+def settle_time(data, instants, f_if, amplitude, final_db, t_en):
+    """End of the last one-IF-period window whose gain lies outside SETTLE_DB of the final gain."""
+    late = instants[0]
+    for end in range(SAMPLES_PER_IF, len(instants) + 1):
+        window = instants[end - SAMPLES_PER_IF:end]
+        gain = gain_at(data, window, f_if, amplitude)
+        if end == SAMPLES_PER_IF or gain == 0 or abs(db(gain) - final_db) > SETTLE_DB:
+            late = window[-1]
+    return late - t_en
+
+
+def read_margin(data, level, instants):
+    edges = np.concatenate([crossings(data["time"], data[name], level, rising) for name in ("r1", "r2", "r3", "r4")
+                            for rising in (True, False)])
+    if not len(edges):
+        raise MeasureError("the rotation phases never switch")
+    return min(np.min(np.abs(edges - instant)) for instant in instants)
+
+
+def measure():
+    deck = sys.argv[1] if len(sys.argv) > 1 else "bench/chain.sp"
+    given = parameters(deck, ["fclk", "amp_wanted", "amp_tone", "amp_image"])
+    f_lo = given["fclk"] / 4
+    t_lo, f_if = 1 / f_lo, f_lo / 16
+    folder = run_folder()
+    wanted = read(folder / "chain_wanted.dat", ["en", "clk_seq", "run", "ready", "vdds", "smp", "zi", "zq",
+                                                "r1", "r2", "r3", "r4"])
+    tones = read(folder / "chain_tones.dat", ["smp", "zi", "zq"])
+    level = np.max(wanted["en"]) / 2
+
+    rises = crossings(wanted["time"], wanted["en"], level)
+    if not len(rises):
+        raise MeasureError("en never rises")
+    t_en = rises[0]
+    to_run, to_ready = edge_counts(wanted, level, t_en)
+    if (to_run, to_ready) != (RUN_EDGES, READY_EDGES):
+        raise MeasureError(f"clk_seq rose {to_run} times before run and {to_ready} before ready, "
+                           f"not {RUN_EDGES} and {READY_EDGES}")
+
+    # wanted tone alone
+    instants = read_instants(wanted, level, t_lo)
+    last = instants[-WINDOW_PERIODS * SAMPLES_PER_IF:]
+    gain = gain_at(wanted, last, f_if, given["amp_wanted"])
+    if gain == 0:
+        raise MeasureError("the output holds no wanted tone")
+    quarters = [db(gain_at(wanted, last + step * t_lo / 4, f_if, given["amp_wanted"])) for step in range(4)]
+    half = len(last) // 2
+    drift = db(gain_at(wanted, last[half:], f_if, 1)) - db(gain_at(wanted, last[:half], f_if, 1))
+    run_rises = crossings(wanted["time"], wanted["run"], level)
+
+    # passband tones and image
+    instants_b = read_instants(tones, np.max(tones["smp"]) / 2, t_lo)[-WINDOW_PERIODS * SAMPLES_PER_IF:]
+    passband = [gain_at(tones, instants_b, f_if * share, given[name])
+                for share, name in ((0.75, "amp_tone"), (1.0, "amp_wanted"), (1.25, "amp_tone"))]
+    image = gain_at(tones, instants_b, -f_if, given["amp_image"])
+
+    return {
+        "gain_db": db(gain),
+        "centre_mhz": parabola_peak(np.array([0.75, 1.0, 1.25]) * f_if / 1e6, db(np.array(passband))),
+        "reject_db": db(passband[1] / image) if image > 0 else float("inf"),
+        "settle_ns": settle_time(wanted, instants, f_if, given["amp_wanted"], db(gain), t_en) * 1e9,
+        "gain_tones_db": db(passband[1]),
+        "gain_drift_db": drift,
+        "read_spread_db": max(quarters) - min(quarters),
+        "read_margin_ps": read_margin(wanted, level, last) * 1e12,
+        "vdds_min_v": np.min(wanted["vdds"][wanted["time"] >= run_rises[0]]),
+        "clk_seq_to_run": to_run,
+        "clk_seq_to_ready": to_ready,
+    }
+
+
+if __name__ == "__main__":
+    main(measure)

@@ -1,0 +1,176 @@
+# ------------------------------------------------------------------------------
+# test_chain.py            chain measure on signals with known answers
+# ------------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+VDD = 1.2
+FCLK = 1735.68e6
+F_LO = FCLK / 4
+T_LO = 1 / F_LO
+F_IF = F_LO / 16
+STEP = 10e-12
+STOP = 450e-9
+T_EN = 20e-9
+T_CLOCK = 25e-9  # first clk_seq rise
+T_RUN_CLOCKS, T_READY_CLOCKS = 10, 22
+
+DECK = f"""* chain parameters for the measure's tests
+.param fclk={FCLK}
+.param amp_wanted=2e-3
+.param amp_tone=2e-3
+.param amp_image=20e-3
+"""
+
+
+def square(time, start, period, duty=0.5):
+    phase = (time - start) / period
+    return np.where((time >= start) & (phase % 1 < duty), VDD, 0.0)
+
+
+def write(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as file:
+        file.write(" ".join(names) + "\n")
+        np.savetxt(file, data, fmt="%.9e")
+
+
+class Chain:
+    """Synthetic chain bench output: a sequencer, rotation phases and a complex IF."""
+
+    def __init__(self, gain_db=31.0, t_settled=150e-9, reject_db=50.0, centre_mhz=28.0, clocks=(10, 22),
+                 sign=1, vdds_dip=None):
+        self.time = np.arange(0, STOP + STEP / 2, STEP)
+        t = self.time
+        t_clk = 4 * T_LO
+        clock_rises = T_CLOCK + t_clk * np.arange(40)
+        self.t_run = clock_rises[clocks[0] - 1] + 0.2e-9
+        t_ready = clock_rises[clocks[1] - 1] + 0.2e-9
+        self.smp_start = self.t_run + 0.3e-9
+        self.t_settled = t_settled
+        gain = 10 ** (gain_db / 20)
+        on = np.where(t >= t_settled, gain, 0.0)
+        z = on * 2e-3 * np.exp(2j * np.pi * sign * F_IF * t + 0.3j)
+        vdds = np.full_like(t, VDD - 0.01)
+        if vdds_dip is not None:
+            vdds[np.abs(t - vdds_dip) < 1e-9] = VDD - 0.05
+        self.wanted = {
+            "time": t, "en": np.where(t >= T_EN, VDD, 0.0), "clk_seq": square(t, T_CLOCK, t_clk),
+            "run": np.where(t >= self.t_run, VDD, 0.0), "ready": np.where(t >= t_ready, VDD, 0.0),
+            "vdds": vdds, "smp": square(t, self.smp_start, T_LO, 0.25), "zi": z.real, "zq": z.imag,
+        }
+        for index in range(4):
+            self.wanted[f"r{index + 1}"] = square(t, self.smp_start - 0.75 * T_LO + index * T_LO, 4 * T_LO, 0.24)
+
+        # passband tones on a parabola in dB, image below the wanted tone
+        def passband(f_mhz):
+            return gain_db - 0.02 * (f_mhz - centre_mhz) ** 2
+
+        tones = np.zeros_like(t, dtype=complex)
+        for share, amplitude in ((0.75, 2e-3), (1.0, 2e-3), (1.25, 2e-3)):
+            level = 10 ** (passband(share * F_IF / 1e6) / 20)
+            tones += level * amplitude * np.exp(2j * np.pi * share * F_IF * t)
+        self.gain_tones = passband(F_IF / 1e6)
+        image = 10 ** ((self.gain_tones - reject_db) / 20) * 20e-3
+        tones += image * np.exp(-2j * np.pi * F_IF * t + 1.1j)
+        self.tones = {"time": t, "smp": self.wanted["smp"], "zi": tones.real, "zq": tones.imag}
+
+    def run(self, drop=None, garble=False):
+        folder = Path(tempfile.mkdtemp())
+        deck = folder / "chain.sp"
+        deck.write_text(DECK)
+        wanted = {name: value for name, value in self.wanted.items() if name != drop}
+        write(folder / "chain_wanted.dat", wanted)
+        write(folder / "chain_tones.dat", self.tones)
+        if garble:
+            with open(folder / "chain_tones.dat", "a") as file:
+                file.write("1e-9 0.5 nonsense 0.1\n")
+        done = subprocess.run([sys.executable, str(HERE / "chain.py"), str(deck)], capture_output=True, text=True,
+                              env=os.environ | {"SIGNOFF_DIR": str(folder)})
+        figures = {}
+        for line in done.stdout.splitlines():
+            name, _, value = line.partition(" = ")
+            figures[name] = float(value)
+        return done, figures
+
+
+class ChainTest(unittest.TestCase):
+
+    def test_known_answers(self):
+        chain = Chain(gain_db=31.0, reject_db=50.0, centre_mhz=28.0)
+        done, figures = chain.run()
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertAlmostEqual(figures["gain_db"], 31.0, delta=0.05)
+        self.assertAlmostEqual(figures["reject_db"], 50.0, delta=0.1)
+        self.assertAlmostEqual(figures["centre_mhz"], 28.0, delta=0.05)
+        self.assertAlmostEqual(figures["gain_tones_db"], chain.gain_tones, delta=0.05)
+        self.assertEqual(figures["clk_seq_to_run"], 10)
+        self.assertEqual(figures["clk_seq_to_ready"], 22)
+
+    def test_settle_is_fourteenth_sample_after_step(self):
+        # a window holding k of 16 samples of the final tone reads 20 log(k/16): k = 14 is -1.16 dB
+        chain = Chain(t_settled=150e-9)
+        done, figures = chain.run()
+        self.assertEqual(done.returncode, 0, done.stderr)
+        samples = chain.smp_start + T_LO * np.arange(400)
+        fourteenth = samples[samples >= 150e-9][13]
+        self.assertAlmostEqual(figures["settle_ns"], (fourteenth - T_EN) * 1e9, delta=0.05)
+
+    def test_settle_before_run_counts_the_first_window(self):
+        chain = Chain(t_settled=0)
+        done, figures = chain.run()
+        self.assertEqual(done.returncode, 0, done.stderr)
+        first_window_end = chain.smp_start + 15 * T_LO
+        self.assertAlmostEqual(figures["settle_ns"], (first_window_end - T_EN) * 1e9, delta=0.05)
+
+    def test_centre_below_and_above(self):
+        for centre in (26.0, 28.4):
+            done, figures = Chain(centre_mhz=centre).run()
+            self.assertAlmostEqual(figures["centre_mhz"], centre, delta=0.05)
+
+    def test_swapped_sign_reads_no_gain(self):
+        done, figures = Chain(sign=-1).run()
+        self.assertLess(figures.get("gain_db", -200), -40)
+
+    def test_wrong_edge_count_fails(self):
+        done, _ = Chain(clocks=(9, 22)).run()
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("not 10 and 22", done.stderr)
+
+    def test_vdds_minimum_early_and_late(self):
+        for dip in (200e-9, 420e-9):
+            done, figures = Chain(vdds_dip=dip).run()
+            self.assertAlmostEqual(figures["vdds_min_v"], VDD - 0.05, delta=0.002)
+        done, figures = Chain().run()
+        self.assertAlmostEqual(figures["vdds_min_v"], VDD - 0.01, delta=0.002)
+
+    def test_missing_column_fails(self):
+        done, _ = Chain().run(drop="smp")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("no column smp", done.stderr)
+
+    def test_garbled_file_fails(self):
+        done, _ = Chain().run(garble=True)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("not a row of numbers", done.stderr)
+
+    def test_missing_file_fails(self):
+        folder = Path(tempfile.mkdtemp())
+        (folder / "chain.sp").write_text(DECK)
+        done = subprocess.run([sys.executable, str(HERE / "chain.py"), str(folder / "chain.sp")], capture_output=True,
+                              text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("no such file", done.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,44 @@
+# ------------------------------------------------------------------------------
+# test_cputime.py          bench times from signoff's run folders
+# ------------------------------------------------------------------------------
+
+import tempfile
+import unittest
+from pathlib import Path
+
+from cputime import bench_times
+from table import MeasureError
+
+
+def log(folder, name, *seconds):
+    folder.mkdir(parents=True, exist_ok=True)
+    text = "".join(f"Total analysis time (seconds) = 1\n\nTotal elapsed time (seconds) = {value} \n" for value in seconds)
+    (folder / name).write_text("No. of Data Rows : 10\n" + text)
+
+
+class CputimeTest(unittest.TestCase):
+
+    def test_sums_runs_of_each_bench(self):
+        root = Path(tempfile.mkdtemp())
+        log(root / "strip/spec/chain/tt", "run.log", 300.5)
+        log(root / "strip/spec/chain/ss_cold", "run.log", 450.25)
+        log(root / "strip/spec/noise/tt", "command.log", 2)
+        log(root / "strip/spec/noise/tt", "noise.log", 3, 4)
+        times = bench_times(root)
+        self.assertEqual(sorted(times[("strip", "chain")]), [300.5, 450.25])
+        self.assertEqual(times[("strip", "noise")], [9.0])
+
+    def test_run_without_time_fails(self):
+        root = Path(tempfile.mkdtemp())
+        (root / "strip/spec/chain/tt").mkdir(parents=True)
+        (root / "strip/spec/chain/tt/run.log").write_text("Error: no such vector\n")
+        with self.assertRaisesRegex(MeasureError, "elapsed time"):
+            bench_times(root)
+
+    def test_missing_folder_fails(self):
+        with self.assertRaisesRegex(MeasureError, "no signoff output"):
+            bench_times("/nonexistent/build/signoff")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,21 @@
+# Sequencer: design failures
+
+## 1. Design
+
+The sequencer (rtl/sequencer.sv) runs on vdd. Its clock is clk_seq gated by en in a kept sg13g2_and2_1, en resets every flop asynchronously, and two flops release the reset on the gated clock. pwr and hold follow en at once. run rises and hold falls at the 10th gated clock edge after en rises, and ready rises at the 22nd. Yosys maps it to 32 kit cells (rtl/synth.ys), and rtl/cells_to_spice.py writes them as a SPICE subcircuit.
+
+## 2. Reset lost under d_cosim
+
+An ngspice run of spice/sequencer_cosim.spice at tt, with en rising at 20 ns and clk_seq at 108.48 MHz, drove hold unknown as en rose, and run never rose. The Icarus shim of d_cosim sets the input ports before any process waits, so an en held low from time 0 gave the flops no falling edge and they stayed unknown. The simulation view now derives reset_n in an always_comb, which runs once at time 0 and asserts the reset there. The testbench starts en low with no edge, and fails on the old code (pwr hold run ready = 00xx after reset).
+
+## 3. Converter read 4 of 84 kit models
+
+cells_to_spice.py removed block comments before line comments. The kit's Verilog models separate their cells with lines of asterisks after `//`, which opened a block comment, so only 4 modules were read and an open Q_N output was reported as an unconnected input. Comments are now removed in one pass.
+
+## 4. Liberty path not found by Yosys
+
+Yosys expands no environment variables in file names, so `read_liberty` of a path under $PDK_ROOT failed. synth.ys first links the typical Liberty into build/rtl from the shell, then reads the link.
+
+## 5. Unknown outputs reported on every change
+
+Icarus 13 returns 1 from `$isunknown` of any concatenation, so the first testbench counted 2474 unknown outputs where there were none. The testbench checks the reduction XOR of the outputs against x instead.
