@@ -1,0 +1,138 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst        review findings of the strip and their tests
+.. ------------------------------------------------------------------------------
+
+=====================================
+poplar-strip design review findings
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed against the specification by working concrete cases
+through it. Findings R1 to R11 come from the first review of the plan, and
+S1 to S3 from a second reading of it. Each row gives the failing case, its
+severity, the fix that the design carries (or the reason for none) and the test
+or run that covers it. Severity is high where a limit fails, medium where the
+case removes the margin or makes a bench misread, and low where it only affects
+a record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Inverters biased at their own trip point keep about 0.1 V of overdrive
+       at ss_cold and lose 6 to 9 dB of gm each, 11 to 17 dB over two stages.
+     - high
+     - Split, AC-coupled NMOS and PMOS gates on every transconductor inverter.
+       The NMOS current follows the constant-gm reference of bias.
+     - Benches lnta_ac and gm_if_ac print gm at the four corners
+       (``make blocks``); chain.gain_db at ss_cold and ss_hot.
+   * - R2
+     - Three real poles near 500 MHz give 19.2 dB of shaping for 8 dB of loss,
+       so rejection ends at 44.7 dB at ff_hot.
+     - high
+     - Four or five real shaping poles, budgeted at the corner where the poles
+       sit highest.
+     - lnta_ac prints lnta_ratio_db and lnta_loss_db at every corner;
+       chain.reject_db at ff_hot and in the mismatch run.
+   * - R3
+     - Every parasitic effect lowers the centre, to 25.66 MHz (-5.4%) at
+       ss_hot with three 500 MHz poles and an RF node at 1.5% of CH1.
+     - high
+     - CR/CH sized at 13:30 for the measured centre at tt, RF node below 1.5%
+       of CH1, only the spread over corners budgeted.
+     - chain.centre_mhz at every corner; sampler_pole and csbpf_pole print
+       the pole angle. The model sweep of RF-node capacitance and shaping poles
+       waits for the model and stands in signoff/pending.
+   * - R4
+     - Leak shares sized at the wrong corner reach 0.2 at ff_hot, where
+       rejection falls to 40 dB.
+     - medium
+     - Mixer-stage lambda at most 0.03, gm-cell stage at most 0.06, both at the
+       corner of highest current.
+     - sampler_pole, csbpf_pole (pole magnitude, lambda) and gm_if_ac (output
+       resistance, lambda) at every corner.
+   * - R5
+     - Reading z on the rising edge of p1 lands on the 2.3 dB rotation step, on
+       either side by corner.
+     - medium
+     - z is read three quarters of an LO cycle after each rotation edge, on the
+       rising edge of the sample clock if_clk that the macro gives the ADC.
+     - chain prints read_spread_db (gain read at the four quarter points, tt)
+       and read_margin_ps (sample edge to the nearest rotation edge, every
+       corner); phases_timing prints smp_to_r_ps.
+   * - R6
+     - Default bridge thresholds make x between 0.1 V and 0.9 V, and Verilog
+       counts every clk_seq edge twice.
+     - medium
+     - Every adc_bridge has in_low = in_high = vdd/2, every dac_bridge
+       out_high = vdd.
+     - The chain deck counts clk_seq edges to run and ready and fails unless
+       they are 10 and 22; tb/sequencer_tb.sv has slow-edge cases.
+   * - R7
+     - 3 mm of header gives 25 mV at ss_hot and costs the worst-corner margin.
+     - medium
+     - 4.6 mm of L = 0.3 um PMOS, step 2 of the sequence as an absolute
+       15 mV window.
+     - header_drop prints the drop at 10 mA; chain prints vdds_min_v at every
+       corner.
+   * - R8
+     - A matched shunt-feedback loop may have no unity crossing or two, and a
+       failed measure keeps the last loop's value.
+     - high
+     - Phase margin at every falling crossing, 180 where there is none, a
+       failure on an empty measure or a sweep that ends above one.
+     - measure/test_loops.py (zero, one and two crossings); the loops deck at
+       every corner.
+   * - R9
+     - d_cosim has no supply pins, so the sequencer's leakage was absent from
+       the sleep and power decks.
+     - medium
+     - The sleep and power decks run the synthesised sequencer from the kit's
+       cell netlists on vdd, with clk_seq from the real phases block.
+     - The sleep deck prints idd_on_ua (always-on) beside idd_ua, from a cold
+       start and after a wake.
+   * - R10
+     - An en pulse of 5 ns releases the reset as the gated clock rises, and
+       STA infers a clock-gating check with negative slack.
+     - high
+     - Asynchronous assert, release through two flip-flops on the gated clock,
+       the en gate kept as an isolation cell with a written exception.
+     - tb/sequencer_tb.sv sweeps en pulses of 1 to 20 ns over a clock period
+       (``make logic-test``). The flow's timing report waits for the flow.
+   * - R11
+     - Four corners, six mismatch samples and the faults cost about 270
+       CPU-minutes, 137 minutes on two cores.
+     - medium
+     - iip3 at tt only, faults on one-corner rows, a fixed 20 ps maximum step.
+     - .ci/run prints the ngspice time of every bench from signoff's logs and
+       its own wall time.
+   * - S1
+     - The macro had no sample clock, so after each wake the ADC sampled at
+       one of four points relative to the rotation, up to 1.8 dB apart.
+     - medium
+     - phases gives smp, buffered, with its rising edge three quarters of an
+       LO cycle after each rotation edge, brought out as if_clk.
+     - The chain and twotone decks read z on if_clk.
+   * - S2
+     - A bias node with a microsecond time constant would keep the last four
+       IF periods 2.7 dB high, so wake and gain would both pass falsely.
+     - high
+     - lnta got a hold port, and hold precharges every gate and coupling node
+       of lnta and gm_if, so no node is left to settle on its own.
+     - chain prints gain_drift_db, the gain change over the last four IF
+       periods.
+   * - S3
+     - AC-coupled inverters with only a replica loop have an open-loop output
+       level with a gain of 50 to 91, so 4 mV of mismatch moves an output by
+       360 mV.
+     - high
+     - Every signal inverter has a slow DC feedback from its own output.
+     - These loops are in the loops deck; the mismatch run of the chain.
