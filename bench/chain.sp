@@ -1,4 +1,4 @@
-* poplar-strip chain: wanted tone alone, passband tones with the 3fLO + fIF image
+* poplar-strip chain: wanted tone alone, then passband tones and the 3fLO + fIF image
 * ------------------------------------------------------------------------------
 * chain.sp                 whole strip on transistors, woken by its sequencer
 * ------------------------------------------------------------------------------
@@ -11,79 +11,68 @@
 .param amp_tone=2e-3
 .param amp_image=20e-3
 .param t_en=20e-9
+.param t_tones=450e-9
+.param t_stop=660e-9
 .param flo='fclk/4'
 .param fif='fclk/64'
 
 * ------------------------------------------------------------------------------
 * Supply, enable and clock
 * ------------------------------------------------------------------------------
-* Each strip gets its own 50 ohm clock source, so the two clock edges are alike.
-* The Icarus run behind d_cosim can't be reset, so the two transients of the
-* plan run side by side as strips a and b from one start, with one sequencer.
 
 vdd      vdd     0       {vdd}
 ven      en_src  0       pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
 ren      en_src  en      50
-vclk_a   clk_a_s 0       pulse(0 {vdd} {t_en} 60p 60p {0.5/fclk-60p} {1/fclk})
-rclk_a   clk_a_s clk_a   50
-vclk_b   clk_b_s 0       pulse(0 {vdd} {t_en} 60p 60p {0.5/fclk-60p} {1/fclk})
-rclk_b   clk_b_s clk_b   50
+vclk     clk_src 0       pulse(0 {vdd} {t_en} 60p 60p {0.5/fclk-60p} {1/fclk})
+rclk     clk_src clk4    50
 
 * ------------------------------------------------------------------------------
-* Antenna ports
+* Antenna port
 * ------------------------------------------------------------------------------
-* 50 ohm sources through an off-chip 100 pF coupling capacitor
+* The wanted tone runs alone until t_tones. The plan's second transient from
+* the same start can't be run, because the Icarus run behind d_cosim can't be
+* reset, so the passband tones and the image join the same run there and are
+* read once the filters have settled on them.
 
-vwant_a  rf_a_1  0       sin(0 {amp_wanted} {flo+fif})
-rs_a     rf_a_1  rf_a_2  50
-cc_a     rf_a_2  rf_a    100p
-
-vlow_b   rf_b_1  0       sin(0 {amp_tone} {flo+0.75*fif})
-vwant_b  rf_b_2  rf_b_1  sin(0 {amp_wanted} {flo+fif})
-vhigh_b  rf_b_3  rf_b_2  sin(0 {amp_tone} {flo+1.25*fif})
-vimage_b rf_b_4  rf_b_3  sin(0 {amp_image} {3*flo+fif})
-rs_b     rf_b_4  rf_b_5  50
-cc_b     rf_b_5  rf_b    100p
+vwant    rf_1    0       sin(0 {amp_wanted} {flo+fif})
+vlow     rf_2    rf_1    sin(0 {amp_tone} {flo+0.75*fif} {t_tones})
+vhigh    rf_3    rf_2    sin(0 {amp_tone} {flo+1.25*fif} {t_tones})
+vimage   rf_4    rf_3    sin(0 {amp_image} {3*flo+fif} {t_tones})
+rsource  rf_4    rf_5    50
+cblock   rf_5    rf_in   100p
 
 * ------------------------------------------------------------------------------
-* Strips and sequencer
+* Strip and its load
 * ------------------------------------------------------------------------------
 
-xa   rf_a clk_a pwr hold run a_ip a_in a_qp a_qn a_clk clk_seq   vdd 0 poplar_core
-xb   rf_b clk_b pwr hold run b_ip b_in b_qp b_qn b_clk clk_seq_b vdd 0 poplar_core
-xseq en clk_seq pwr hold run ready vdd 0 sequencer
+xstrip rf_in clk4 en ready if_ip if_in if_qp if_qn if_clk vdd 0 poplar_strip
 
-* next ADC's sampling capacitors, 500 fF
-xload_a1 a_ip 0 cap_cmim w=18.26u l=18.26u
-xload_a2 a_in 0 cap_cmim w=18.26u l=18.26u
-xload_a3 a_qp 0 cap_cmim w=18.26u l=18.26u
-xload_a4 a_qn 0 cap_cmim w=18.26u l=18.26u
-xload_b1 b_ip 0 cap_cmim w=18.26u l=18.26u
-xload_b2 b_in 0 cap_cmim w=18.26u l=18.26u
-xload_b3 b_qp 0 cap_cmim w=18.26u l=18.26u
-xload_b4 b_qn 0 cap_cmim w=18.26u l=18.26u
+* next ADC: 500 fF sampling capacitors and its clock input
+xload1 if_ip 0 cap_cmim w=18.26u l=18.26u
+xload2 if_in 0 cap_cmim w=18.26u l=18.26u
+xload3 if_qp 0 cap_cmim w=18.26u l=18.26u
+xload4 if_qn 0 cap_cmim w=18.26u l=18.26u
+cclock   if_clk  0       20f
 
-.option method=gear reltol=1e-3
+.option reltol=1e-3 klu
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save en clk_seq run ready a_ip a_in a_qp a_qn a_clk b_ip b_in b_qp b_qn b_clk xa.vdds xa.r1 xa.r2 xa.r3 xa.r4
-tran 20p 450n 0 20p
+save en ready if_ip if_in if_qp if_qn if_clk xstrip.clk_seq xstrip.run xstrip.xcore.vdds
++ xstrip.xcore.r1 xstrip.xcore.r2 xstrip.xcore.r3 xstrip.xcore.r4
+tran 20p 660n 0 20p
 
-let vdds = v(xa.vdds)
-let smp = v(a_clk)
-let zi = v(a_ip) - v(a_in)
-let zq = v(a_qp) - v(a_qn)
-let r1 = v(xa.r1)
-let r2 = v(xa.r2)
-let r3 = v(xa.r3)
-let r4 = v(xa.r4)
-wrdata chain_wanted.dat en clk_seq run ready vdds smp zi zq r1 r2 r3 r4
-
-let smp = v(b_clk)
-let zi = v(b_ip) - v(b_in)
-let zq = v(b_qp) - v(b_qn)
-wrdata chain_tones.dat smp zi zq
+let clk_seq = v(xstrip.clk_seq)
+let run = v(xstrip.run)
+let vdds = v(xstrip.xcore.vdds)
+let smp = v(if_clk)
+let zi = v(if_ip) - v(if_in)
+let zq = v(if_qp) - v(if_qn)
+let r1 = v(xstrip.xcore.r1)
+let r2 = v(xstrip.xcore.r2)
+let r3 = v(xstrip.xcore.r3)
+let r4 = v(xstrip.xcore.r4)
+wrdata chain.dat en clk_seq run ready vdds smp zi zq r1 r2 r3 r4
 .endc

@@ -29,8 +29,9 @@ xload1 if_ip 0 cap_cmim w=18.26u l=18.26u
 xload2 if_in 0 cap_cmim w=18.26u l=18.26u
 xload3 if_qp 0 cap_cmim w=18.26u l=18.26u
 xload4 if_qn 0 cap_cmim w=18.26u l=18.26u
+cclock if_clk 0 20f
 
-.option method=gear reltol=1e-3
+.option reltol=1e-3 klu
 .tran 20p 450n 0 20p
 
 * supply power and the clock power that the bench delivers into the clk4 pin

@@ -79,51 +79,56 @@ def read_margin(data, level, instants):
 
 def measure():
     deck = sys.argv[1] if len(sys.argv) > 1 else "bench/chain.sp"
-    given = parameters(deck, ["fclk", "amp_wanted", "amp_tone", "amp_image"])
+    given = parameters(deck, ["fclk", "amp_wanted", "amp_tone", "amp_image", "t_tones"])
     f_lo = given["fclk"] / 4
     t_lo, f_if = 1 / f_lo, f_lo / 16
-    folder = run_folder()
-    wanted = read(folder / "chain_wanted.dat", ["en", "clk_seq", "run", "ready", "vdds", "smp", "zi", "zq",
-                                                "r1", "r2", "r3", "r4"])
-    tones = read(folder / "chain_tones.dat", ["smp", "zi", "zq"])
-    level = np.max(wanted["en"]) / 2
+    data = read(run_folder() / "chain.dat", ["en", "clk_seq", "run", "ready", "vdds", "smp", "zi", "zq",
+                                             "r1", "r2", "r3", "r4"])
+    level = np.max(data["en"]) / 2
 
-    rises = crossings(wanted["time"], wanted["en"], level)
+    rises = crossings(data["time"], data["en"], level)
     if not len(rises):
         raise MeasureError("en never rises")
     t_en = rises[0]
-    to_run, to_ready = edge_counts(wanted, level, t_en)
+    to_run, to_ready = edge_counts(data, level, t_en)
     if (to_run, to_ready) != (RUN_EDGES, READY_EDGES):
         raise MeasureError(f"clk_seq rose {to_run} times before run and {to_ready} before ready, "
                            f"not {RUN_EDGES} and {READY_EDGES}")
+    instants = read_instants(data, level, t_lo)
+    window = WINDOW_PERIODS * SAMPLES_PER_IF
 
-    # wanted tone alone
-    instants = read_instants(wanted, level, t_lo)
-    last = instants[-WINDOW_PERIODS * SAMPLES_PER_IF:]
-    gain = gain_at(wanted, last, f_if, given["amp_wanted"])
+    # wanted tone alone, before the other tones start
+    alone = instants[instants + 0.75 * t_lo <= given["t_tones"]]
+    if len(alone) < window:
+        raise MeasureError(f"only {len(alone)} samples of the wanted tone alone")
+    last = alone[-window:]
+    gain = gain_at(data, last, f_if, given["amp_wanted"])
     if gain == 0:
         raise MeasureError("the output holds no wanted tone")
-    quarters = [db(gain_at(wanted, last + step * t_lo / 4, f_if, given["amp_wanted"])) for step in range(4)]
-    half = len(last) // 2
-    drift = db(gain_at(wanted, last[half:], f_if, 1)) - db(gain_at(wanted, last[:half], f_if, 1))
-    run_rises = crossings(wanted["time"], wanted["run"], level)
+    quarters = [db(gain_at(data, last + step * t_lo / 4, f_if, given["amp_wanted"])) for step in range(4)]
+    half = window // 2
+    drift = db(gain_at(data, last[half:], f_if, 1)) - db(gain_at(data, last[:half], f_if, 1))
+    run_rise = crossings(data["time"], data["run"], level)[0]
+    receiving = (data["time"] >= run_rise) & (data["time"] <= given["t_tones"])
 
-    # passband tones and image
-    instants_b = read_instants(tones, np.max(tones["smp"]) / 2, t_lo)[-WINDOW_PERIODS * SAMPLES_PER_IF:]
-    passband = [gain_at(tones, instants_b, f_if * share, given[name])
+    # passband tones and image, at the end of the run
+    tones = instants[-window:]
+    if tones[0] < given["t_tones"]:
+        raise MeasureError("the run ends before four IF periods of the passband tones and image")
+    passband = [gain_at(data, tones, f_if * share, given[name])
                 for share, name in ((0.75, "amp_tone"), (1.0, "amp_wanted"), (1.25, "amp_tone"))]
-    image = gain_at(tones, instants_b, -f_if, given["amp_image"])
+    image = gain_at(data, tones, -f_if, given["amp_image"])
 
     return {
         "gain_db": db(gain),
         "centre_mhz": parabola_peak(np.array([0.75, 1.0, 1.25]) * f_if / 1e6, db(np.array(passband))),
         "reject_db": db(passband[1] / image) if image > 0 else float("inf"),
-        "settle_ns": settle_time(wanted, instants, f_if, given["amp_wanted"], db(gain), t_en) * 1e9,
+        "settle_ns": settle_time(data, alone, f_if, given["amp_wanted"], db(gain), t_en) * 1e9,
         "gain_tones_db": db(passband[1]),
         "gain_drift_db": drift,
         "read_spread_db": max(quarters) - min(quarters),
-        "read_margin_ps": read_margin(wanted, level, last) * 1e12,
-        "vdds_min_v": np.min(wanted["vdds"][wanted["time"] >= run_rises[0]]),
+        "read_margin_ps": read_margin(data, level, last) * 1e12,
+        "vdds_min_v": np.min(data["vdds"][receiving]),
         "clk_seq_to_run": to_run,
         "clk_seq_to_ready": to_ready,
     }

@@ -18,7 +18,8 @@ F_LO = FCLK / 4
 T_LO = 1 / F_LO
 F_IF = F_LO / 16
 STEP = 10e-12
-STOP = 450e-9
+T_TONES = 450e-9
+STOP = 660e-9
 T_EN = 20e-9
 T_CLOCK = 25e-9  # first clk_seq rise
 T_RUN_CLOCKS, T_READY_CLOCKS = 10, 22
@@ -28,6 +29,7 @@ DECK = f"""* chain parameters for the measure's tests
 .param amp_wanted=2e-3
 .param amp_tone=2e-3
 .param amp_image=20e-3
+.param t_tones=450e-9
 """
 
 
@@ -71,28 +73,29 @@ class Chain:
         for index in range(4):
             self.wanted[f"r{index + 1}"] = square(t, self.smp_start - 0.75 * T_LO + index * T_LO, 4 * T_LO, 0.24)
 
-        # passband tones on a parabola in dB, image below the wanted tone
+        # passband tones on a parabola in dB and the image join at T_TONES
         def passband(f_mhz):
             return gain_db - 0.02 * (f_mhz - centre_mhz) ** 2
 
+        later = t >= T_TONES
         tones = np.zeros_like(t, dtype=complex)
-        for share, amplitude in ((0.75, 2e-3), (1.0, 2e-3), (1.25, 2e-3)):
+        for share in (0.75, 1.25):
             level = 10 ** (passband(share * F_IF / 1e6) / 20)
-            tones += level * amplitude * np.exp(2j * np.pi * share * F_IF * t)
+            tones += later * level * 2e-3 * np.exp(2j * np.pi * share * F_IF * t)
         self.gain_tones = passband(F_IF / 1e6)
+        wanted_later = 10 ** (self.gain_tones / 20) * 2e-3 * np.exp(2j * np.pi * sign * F_IF * t + 0.3j)
+        z = np.where(later, wanted_later, z)
         image = 10 ** ((self.gain_tones - reject_db) / 20) * 20e-3
-        tones += image * np.exp(-2j * np.pi * F_IF * t + 1.1j)
-        self.tones = {"time": t, "smp": self.wanted["smp"], "zi": tones.real, "zq": tones.imag}
+        z = z + tones + later * image * np.exp(-2j * np.pi * F_IF * t + 1.1j)
+        self.wanted["zi"], self.wanted["zq"] = z.real, z.imag
 
     def run(self, drop=None, garble=False):
         folder = Path(tempfile.mkdtemp())
         deck = folder / "chain.sp"
         deck.write_text(DECK)
-        wanted = {name: value for name, value in self.wanted.items() if name != drop}
-        write(folder / "chain_wanted.dat", wanted)
-        write(folder / "chain_tones.dat", self.tones)
+        write(folder / "chain.dat", {name: value for name, value in self.wanted.items() if name != drop})
         if garble:
-            with open(folder / "chain_tones.dat", "a") as file:
+            with open(folder / "chain.dat", "a") as file:
                 file.write("1e-9 0.5 nonsense 0.1\n")
         done = subprocess.run([sys.executable, str(HERE / "chain.py"), str(deck)], capture_output=True, text=True,
                               env=os.environ | {"SIGNOFF_DIR": str(folder)})

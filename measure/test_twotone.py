@@ -20,21 +20,23 @@ DECK = f"""* two-tone parameters for the measure's tests
 .param fclk={FCLK}
 .param amp_pilot={AMP_PILOT}
 .param amp_tone={AMP_TONE}
+.param t_tones=450e-9
 """
 
 
 def run(iip3_dbm, gain_db=33.0, sign=1):
-    time = np.arange(0, 450e-9, STEP)
+    time = np.arange(0, 660e-9, STEP)
     smp = square(time, 100e-9, T_LO, 0.25)
     gain = 10 ** (gain_db / 20)
-    pilot = gain * AMP_PILOT * np.exp(2j * np.pi * F_IF * time)
+    later = time >= 450e-9
+    z = ~later * gain * AMP_PILOT * np.exp(2j * np.pi * F_IF * time)
     im3_input_db = 20 * np.log10(AMP_TONE) - 2 * (iip3_dbm - available_dbm(AMP_TONE))
-    tones = gain * AMP_TONE * (0.8 * np.exp(2j * np.pi * 1.25 * F_IF * time) + 0.5 * np.exp(2j * np.pi * 1.5 * F_IF * time))
-    tones += gain * 10 ** (im3_input_db / 20) * np.exp(2j * np.pi * sign * F_IF * time + 0.7j)
+    z = z + later * gain * AMP_TONE * (0.8 * np.exp(2j * np.pi * 1.25 * F_IF * time)
+                                       + 0.5 * np.exp(2j * np.pi * 1.5 * F_IF * time))
+    z = z + later * gain * 10 ** (im3_input_db / 20) * np.exp(2j * np.pi * sign * F_IF * time + 0.7j)
     folder = Path(tempfile.mkdtemp())
     (folder / "twotone.sp").write_text(DECK)
-    write(folder / "twotone_pilot.dat", {"time": time, "smp": smp, "zi": pilot.real, "zq": pilot.imag})
-    write(folder / "twotone_tones.dat", {"time": time, "smp": smp, "zi": tones.real, "zq": tones.imag})
+    write(folder / "twotone.dat", {"time": time, "smp": smp, "zi": z.real, "zq": z.imag})
     done = subprocess.run([sys.executable, str(HERE / "twotone.py"), str(folder / "twotone.sp")], capture_output=True,
                           text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())

@@ -17,25 +17,23 @@ def available_dbm(amplitude):
     return 10 * np.log10((amplitude / 2) ** 2 / (2 * SOURCE_OHMS) * 1e3)
 
 
-def window(data, t_lo):
-    instants = read_instants(data, np.max(data["smp"]) / 2, t_lo)[-WINDOW_PERIODS * SAMPLES_PER_IF:]
-    return instants, complex_output(data, instants)
-
-
 def measure():
     deck = sys.argv[1] if len(sys.argv) > 1 else "bench/twotone.sp"
-    given = parameters(deck, ["fclk", "amp_pilot", "amp_tone"])
+    given = parameters(deck, ["fclk", "amp_pilot", "amp_tone", "t_tones"])
     f_lo = given["fclk"] / 4
     t_lo, f_if = 1 / f_lo, f_lo / 16
-    folder = run_folder()
-    pilot = read(folder / "twotone_pilot.dat", ["smp", "zi", "zq"])
-    tones = read(folder / "twotone_tones.dat", ["smp", "zi", "zq"])
+    data = read(run_folder() / "twotone.dat", ["smp", "zi", "zq"])
+    instants = read_instants(data, np.max(data["smp"]) / 2, t_lo)
+    window = WINDOW_PERIODS * SAMPLES_PER_IF
 
-    instants, z = window(pilot, t_lo)
-    gain = abs(tone(instants, z, f_if)) / given["amp_pilot"]
-    instants, z = window(tones, t_lo)
-    outputs = [abs(tone(instants, z, f_if * share)) for share in (1.25, 1.5)]
-    im3 = abs(tone(instants, z, f_if))
+    pilot = instants[instants + 0.75 * t_lo <= given["t_tones"]][-window:]
+    tones = instants[-window:]
+    if len(pilot) < window or tones[0] < given["t_tones"]:
+        raise MeasureError("the run holds fewer than four IF periods of the pilot or of the tones")
+    gain = abs(tone(pilot, complex_output(data, pilot), f_if)) / given["amp_pilot"]
+    z = complex_output(data, tones)
+    outputs = [abs(tone(tones, z, f_if * share)) for share in (1.25, 1.5)]
+    im3 = abs(tone(tones, z, f_if))
     if gain == 0 or min(outputs) == 0:
         raise MeasureError("a tone is missing from the output")
     if im3 == 0:
