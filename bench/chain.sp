@@ -56,13 +56,17 @@ cclock   if_clk  0       20f
 
 .option reltol=1e-3 klu
 
+* The run starts from zero (uic). After an operating point that needed gmin
+* stepping, the Icarus run behind d_cosim never answered en, so the strip
+* powers up from cold here and en waits 20 ns for the always-on side.
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save en ready if_ip if_in if_qp if_qn if_clk xstrip.clk_seq xstrip.run xstrip.xcore.vdds
 + xstrip.xcore.r1 xstrip.xcore.r2 xstrip.xcore.r3 xstrip.xcore.r4
-tran 20p 660n 0 20p
+tran 20p 660n 0 20p uic
 
 let clk_seq = v(xstrip.clk_seq)
 let run = v(xstrip.run)

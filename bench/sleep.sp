@@ -10,10 +10,10 @@
 .param amp_wanted=2e-3
 .param flo='fclk/4'
 .param fif='fclk/64'
-.param t_wake=20e-6
-.param t_sleep=20.4e-6
-.param t_stop_clock=20.45e-6
-.param t_end=300e-6
+.param t_wake=10e-6
+.param t_sleep=10.3e-6
+.param t_stop_clock=10.35e-6
+.param t_end=110e-6
 
 * ------------------------------------------------------------------------------
 * Supplies, enable and clock
@@ -42,7 +42,7 @@ xload4 if_qn 0 cap_cmim w=18.26u l=18.26u
 cclock if_clk 0 20f
 
 .option reltol=1e-3 klu
-.tran 20p {t_end}
+.tran 1n {t_end} 0 20n
 
 * ------------------------------------------------------------------------------
 * Currents
@@ -52,11 +52,14 @@ cclock if_clk 0 20f
 .meas tran cold_on     avg par('-i(vdd_on)') from={t_wake-2u} to={t_wake-1u}
 .meas tran wake_core   avg par('-i(vdd)')    from={t_end-2u}  to={t_end}
 .meas tran wake_on     avg par('-i(vdd_on)') from={t_end-2u}  to={t_end}
+.meas tran half_core   avg par('-i(vdd)')    from={t_end-52u} to={t_end-50u}
+.meas tran half_on     avg par('-i(vdd_on)') from={t_end-52u} to={t_end-50u}
 .meas tran vdds_end    find v(xcore.vdds) at={t_end}
 .meas tran idd_cold_ua param='(cold_core+cold_on)*1e6'
 .meas tran idd_wake_ua param='(wake_core+wake_on)*1e6'
 .meas tran idd_ua      param='max(idd_cold_ua, idd_wake_ua)'
 .meas tran idd_on_ua   param='max(cold_on, wake_on)*1e6'
+.meas tran idd_half_ua param='(half_core+half_on)*1e6'
 
 .control
 set num_threads=1

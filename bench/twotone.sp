@@ -47,12 +47,16 @@ cclock   if_clk  0       20f
 
 .option reltol=1e-3 klu
 
+* The run starts from zero (uic). After an operating point that needed gmin
+* stepping, the Icarus run behind d_cosim never answered en, so the strip
+* powers up from cold here and en waits 20 ns for the always-on side.
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save if_ip if_in if_qp if_qn if_clk
-tran 20p 660n 0 20p
+tran 20p 660n 0 20p uic
 
 let smp = v(if_clk)
 let zi = v(if_ip) - v(if_in)

@@ -23,7 +23,7 @@ F_RF = F_LO + F_LO / 16
 SOURCE_OHMS = 50.0
 MIXER_SHARE = 0.55
 GM_CELL_SHARE = 1.04
-UNITS_HISTORY, UNITS_ROTATING = 30, 13
+LOAD_F = 500e-15
 DENSITY_F_PER_UM2 = {"typ": 1.5e-15, "bcs": 0.9 * 1.5e-15, "wcs": 1.1 * 1.5e-15}
 
 DECK = """* lnta and gm_if small-signal noise and transconductance
@@ -37,47 +37,47 @@ xgm_if  i1p i1n q1p q1n i2p i2n q2p q2n hold nbias pbias vdds 0 gm_if
 vsource source 0 dc 0 ac 1
 rsource source port 50
 cport   port rf_in 100p
-rsense  out 0 1
+vsense  out 0 0
+hsense  sense 0 vsense 1
 vif_p   i1p 0 dc 0 ac 0.5
 vif_n   i1n 0 dc 0 ac -0.5
 vq_p    q1p 0 dc 0
 vq_n    q1n 0 dc 0
-rsense_p i2p 0 1
-rsense_n i2n 0 1
-rsense_q q2p 0 1
-rsense_r q2n 0 1
+vsense_p i2p 0 0
+vsense_n i2n 0 0
+vsense_q q2p 0 0
+vsense_r q2n 0 0
 .control
 set num_threads=1
-noise v(out) vsource lin 1 {rf} {rf}
+noise v(sense) vsource lin 1 {rf} {rf}
 print inoise_spectrum
-setplot noise1
 ac lin 1 {rf} {rf}
-print lnta_gm = mag(v(out))
+let lnta_gm = mag(i(vsense))
+print lnta_gm
 ac lin 1 {fif} {fif}
-print gm_if_gm = mag(v(i2n) - v(i2p))
+let gm_if_gm = mag(i(vsense_n) - i(vsense_p))
+print gm_if_gm
 .endc
 .end
 """
 
 
-def unit_areas(netlist, cell):
-    """Areas in um2 of every cap_cmim in one subcircuit of the netlist."""
+def branch_capacitances(netlist, cell, density):
+    """History and rotating capacitance of one branch, from the cap_cmim units of one subcircuit."""
     text = Path(netlist).read_text(errors="replace")
     body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", text)
     if not body:
         raise MeasureError(f"{netlist}: no subcircuit {cell}")
-    areas = []
-    for width, length in re.findall(r"(?im)^x\S+\s+\S+\s+\S+\s+cap_cmim\s+w=([\d.e+-]+)u?\s+l=([\d.e+-]+)u?", body[0]):
-        scale = 1e6 if float(width) < 1e-3 else 1
-        areas.append(float(width) * scale * float(length) * scale)
-    if not areas:
-        raise MeasureError(f"{netlist}: {cell} holds no cap_cmim")
-    return np.array(areas)
-
-
-def branch_capacitance(netlist, cell, density):
-    """History plus rotating capacitance of one branch: the cell's four branches hold all its units."""
-    return unit_areas(netlist, cell).sum() * density / 4
+    history = rotating = 0.0
+    for node, width, length in re.findall(r"(?im)^x\S+\s+(\S+)\s+\S+\s+cap_cmim\s+w=([\d.e+-]+)\s+l=([\d.e+-]+)", body[0]):
+        area = float(width) * float(length) * 1e12
+        if node.lower().startswith("cr"):
+            rotating += area
+        else:
+            history += area
+    if not history or not rotating:
+        raise MeasureError(f"{netlist}: {cell} has no history or no rotating cap_cmim units")
+    return history * density / 4, rotating * density / 4
 
 
 def value(text, name):
@@ -109,16 +109,16 @@ def measure():
     gm_if = value(done.stdout, "gm_if_gm")
 
     # charge-model gains from the open-circuit source to each filter's complex output
-    rotating_1 = UNITS_ROTATING / (UNITS_HISTORY + UNITS_ROTATING) * branch_capacitance(netlist, "sampler", density)
-    rotating_2 = UNITS_ROTATING / (UNITS_HISTORY - 10 + UNITS_ROTATING) * branch_capacitance(netlist, "csbpf", density)
+    history_1, rotating_1 = branch_capacitances(netlist, "sampler", density)
+    history_2, rotating_2 = branch_capacitances(netlist, "csbpf", density)
+    history_2 += LOAD_F * density / DENSITY_F_PER_UM2["typ"]
     gain_1 = MIXER_SHARE * lnta_gm / (F_LO * rotating_1)
     gain_2 = gain_1 * GM_CELL_SHARE * gm_if / (F_LO * rotating_2)
 
     # kT/C of the four branch nodes, over the complex band fLO, at the antenna
     source = 4 * BOLTZMANN * temperature * SOURCE_OHMS
-    filter_1 = 4 * BOLTZMANN * temperature / (branch_capacitance(netlist, "sampler", density) * F_LO)
-    load = 500e-15 * density / 1.5e-15
-    filter_2 = 4 * BOLTZMANN * temperature / ((branch_capacitance(netlist, "csbpf", density) + load) * F_LO)
+    filter_1 = 4 * BOLTZMANN * temperature / ((history_1 + rotating_1) * F_LO)
+    filter_2 = 4 * BOLTZMANN * temperature / ((history_2 + rotating_2) * F_LO)
     total = input_noise + filter_1 / (2 * gain_1 ** 2) + filter_2 / (2 * gain_2 ** 2)
 
     return {

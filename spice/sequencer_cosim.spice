@@ -20,9 +20,13 @@ Ainputs [en clk] [en_logic clk_logic] sequencer_inputs
 * Icarus maps the module's ports in declaration order, inputs (en clk) first.
 * Signoff replaces $ROOT with the project's root.
 
+* The output delay is 100 ps, about a kit flip-flop's clock to output. With 1 ps
+* the pwr event after en was lost at ss_hot whenever ngspice rejected the next
+* analog step, and vdds never rose.
+
 Artl [en_logic clk_logic] [pwr_logic hold_logic run_logic ready_logic] sequencer_rtl
 .model sequencer_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-+                            delay=1p)
++                            delay=100p)
 
 * ------------------------------------------------------------------------------
 * Outputs

@@ -458,7 +458,7 @@ C {lab_pin.sym} 2160 1810 0 0 {name=l288 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2280 1780 0 0 {name=CHqn20 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2280 1750 0 0 {name=l289 lab=q2n}
 C {lab_pin.sym} 2280 1810 0 0 {name=l290 lab=vss}
-T {rotating capacitors CR, 13 units each. The top plate (PLUS) rotates and the bottom plate stays on vss, so the larger} 0 1930 0 0 0.3 0.3 {}
+T {rotating capacitors CR, 14 units each, 14:30 with the 500 fF load, which sets the chain centre at tt. The top plate (PLUS) rotates and the bottom plate stays on vss, so the larger} 0 1930 0 0 0.3 0.3 {}
 T {bottom-plate parasitic is shorted and never carries charge from one branch to the next} 0 1960 0 0 0.3 0.3 {}
 T {cra: one unit of CR} -300 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2040 0 0 {name=CRa1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
@@ -500,6 +500,9 @@ C {lab_pin.sym} 1320 2070 0 0 {name=l314 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1440 2040 0 0 {name=CRa13 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 2010 0 0 {name=l315 lab=cra}
 C {lab_pin.sym} 1440 2070 0 0 {name=l316 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1560 2040 0 0 {name=CRa14 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 2010 0 0 {name=l315u lab=cra}
+C {lab_pin.sym} 1560 2070 0 0 {name=l316u lab=vss}
 T {crb: one unit of CR} -300 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CRb1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2170 0 0 {name=l317 lab=crb}
@@ -540,6 +543,9 @@ C {lab_pin.sym} 1320 2230 0 0 {name=l340 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1440 2200 0 0 {name=CRb13 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 2170 0 0 {name=l341 lab=crb}
 C {lab_pin.sym} 1440 2230 0 0 {name=l342 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1560 2200 0 0 {name=CRb14 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 2170 0 0 {name=l341u lab=crb}
+C {lab_pin.sym} 1560 2230 0 0 {name=l342u lab=vss}
 T {crc: one unit of CR} -300 2350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2360 0 0 {name=CRc1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2330 0 0 {name=l343 lab=crc}
@@ -580,6 +586,9 @@ C {lab_pin.sym} 1320 2390 0 0 {name=l366 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1440 2360 0 0 {name=CRc13 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 2330 0 0 {name=l367 lab=crc}
 C {lab_pin.sym} 1440 2390 0 0 {name=l368 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1560 2360 0 0 {name=CRc14 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 2330 0 0 {name=l367u lab=crc}
+C {lab_pin.sym} 1560 2390 0 0 {name=l368u lab=vss}
 T {crd: one unit of CR} -300 2510 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2520 0 0 {name=CRd1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2490 0 0 {name=l369 lab=crd}
@@ -620,3 +629,6 @@ C {lab_pin.sym} 1320 2550 0 0 {name=l392 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1440 2520 0 0 {name=CRd13 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 2490 0 0 {name=l393 lab=crd}
 C {lab_pin.sym} 1440 2550 0 0 {name=l394 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1560 2520 0 0 {name=CRd14 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 2490 0 0 {name=l393u lab=crd}
+C {lab_pin.sym} 1560 2550 0 0 {name=l394u lab=vss}

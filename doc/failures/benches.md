@@ -1,0 +1,56 @@
+# Bench failures
+
+## 1. Second transient after a reset
+
+The chain deck first ran its two transients one after the other, with
+`alterparam` and `reset` between them. After the reset the Icarus run behind
+d_cosim did not restart, and run never rose in the second transient (a
+two-transient counter deck showed the same). Two strips side by side, each with
+its own sequencer, failed too, because ivlng refuses a second instance ("This
+VVP simulation has already run and can not be reused").
+
+Fix: one strip and one transient. The wanted tone runs alone until 450 ns, where
+the passband tones and the image start, and they are read over the last four IF
+periods of a 660 ns run. The two-tone deck does the same with a pilot that a
+second source cancels at 450 ns.
+
+## 2. d_cosim silent after a gmin-stepped operating point
+
+The first single-strip chain run at tt ended with vdds at 14 mV: en reached the
+sequencer's input bridge at 20 ns, but pwr_logic never moved. The same
+sequencer view answered en in a deck of its own, and in a deck with the
+analog core beside it once the run started with `uic`. The operating point of
+the whole strip needs dynamic gmin stepping, and after it the Icarus run gave
+no output events.
+
+Fix: the chain and two-tone decks start from zero with `uic`. The always-on
+side settles in the 20 ns before en, and the strip powers up from cold, which is
+the case the wake row describes anyway.
+
+## 3. CPU time of the chain
+
+Runs at tt, measured with `.options acct`:
+
+| attempt                                   | circuit          | CPU       |
+|-------------------------------------------|------------------|-----------|
+| two strips, gear, reltol 1e-3, 450 ns     | 2 x 390 MOS      | over 40 min (time-out) |
+| one strip, gear, 60 ns of it              | 390 MOS          | 108 s     |
+| one strip, trapezoidal, 60 ns             | 390 MOS          | 62 s      |
+| one strip, trapezoidal, KLU, 60 ns        | 390 MOS          | 57 s      |
+| one strip, reltol 2e-3, 60 ns             | 390 MOS          | 62 s      |
+
+XSPICE devices set trtol to 1, and the phases block switches at 1.7 GHz, so the
+step stays near 8 ps while the strip runs, under the 20 ps limit. Matrix load
+takes 80% of the time, so the cost follows the MOS count, of which phases holds
+182.
+
+## 4. Lost sequencer event at ss_hot
+
+With the strip starting from zero, the chain at ss_hot still ended with vdds at
+0.8 V and no clk_seq edge. hold_logic rose 1 ps after en_logic, but pwr_logic,
+which the RTL drives from the same en, never did. The Icarus run is not
+reversible, and the output event was lost when ngspice rejected the analog step
+that followed it. With the d_cosim output delay at 100 ps (about a kit
+flip-flop's clock to output) in place of 1 ps, the same 60 ns run at ss_hot
+raised pwr at 26 ns and vdds to 1.079 V. The chain's edge-count check fails the
+bench if an event is lost again.
