@@ -64,7 +64,7 @@ chain: netlists rtl
 	signoff sim $(CONFIG) chain --corner tt
 
 # gm, RF ratio, output resistance and leak share of each block at the four corners
-BLOCK_BENCHES := lnta_ac gm_if_ac sampler_pole csbpf_pole phases_timing header_drop
+BLOCK_BENCHES := lnta_ac gm_if_ac frontend_wake sampler_pole csbpf_pole phases_timing header_drop
 
 blocks: netlists
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \

@@ -66,6 +66,7 @@ set wr_singlescale
 set wr_vecnames
 save en ready if_ip if_in if_qp if_qn if_clk xstrip.clk_seq xstrip.run xstrip.xcore.vdds
 + xstrip.xcore.r1 xstrip.xcore.r2 xstrip.xcore.r3 xstrip.xcore.r4
++ xstrip.xcore.i1p xstrip.xcore.i1n xstrip.xcore.q1p xstrip.xcore.q1n
 tran 20p 660n 0 20p uic
 
 let clk_seq = v(xstrip.clk_seq)
@@ -78,5 +79,7 @@ let r1 = v(xstrip.xcore.r1)
 let r2 = v(xstrip.xcore.r2)
 let r3 = v(xstrip.xcore.r3)
 let r4 = v(xstrip.xcore.r4)
-wrdata chain.dat en clk_seq run ready vdds smp zi zq r1 r2 r3 r4
+let zi1 = v(xstrip.xcore.i1p) - v(xstrip.xcore.i1n)
+let zq1 = v(xstrip.xcore.q1p) - v(xstrip.xcore.q1n)
+wrdata chain.dat en clk_seq run ready vdds smp zi zq r1 r2 r3 r4 zi1 zq1
 .endc

@@ -11,7 +11,6 @@
 .param t_en=20e-9
 .param flo='fclk/4'
 .param fif='fclk/64'
-.param t_window='4/fif'
 
 vdd      vdd     0       {vdd}
 ven      en_src  0       pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
@@ -32,16 +31,18 @@ xload4 if_qn 0 cap_cmim w=18.26u l=18.26u
 cclock if_clk 0 20f
 
 .option reltol=1e-3 klu
-.tran 20p 450n 0 20p
 
-* supply power and the clock power that the bench delivers into the clk4 pin
-.meas tran supply_w avg par('-v(vdd)*i(vdd)') from={450n-t_window} to=450n
-.meas tran clock_w  avg par('v(clk4)*(v(clk_s)-v(clk4))/50') from={450n-t_window} to=450n
-.meas tran active_mw param='(supply_w+clock_w)*1e3'
-.meas tran clock_mw  param='clock_w*1e3'
-
+* mean power over the last four IF periods, 302.5 ns to 450 ns: supply, and
+* what the bench's 50 ohm clock source delivers into the clk4 pin
 .control
 set num_threads=1
 save vdd vdd#branch clk4 clk_s
-run
+tran 20p 450n 0 20p
+let supply = -v(vdd) * i(vdd)
+let clock = v(clk4) * (v(clk_s) - v(clk4)) / 50
+meas tran supply_w avg supply from=302.5n to=450n
+meas tran clock_w avg clock from=302.5n to=450n
+let active_mw = (supply_w + clock_w) * 1e3
+let clock_mw = clock_w * 1e3
+print active_mw clock_mw
 .endc

@@ -48,18 +48,18 @@ cclock if_clk 0 20f
 * Currents
 * ------------------------------------------------------------------------------
 
-.meas tran cold_core   avg par('-i(vdd)')    from={t_wake-2u} to={t_wake-1u}
-.meas tran cold_on     avg par('-i(vdd_on)') from={t_wake-2u} to={t_wake-1u}
-.meas tran wake_core   avg par('-i(vdd)')    from={t_end-2u}  to={t_end}
-.meas tran wake_on     avg par('-i(vdd_on)') from={t_end-2u}  to={t_end}
-.meas tran half_core   avg par('-i(vdd)')    from={t_end-52u} to={t_end-50u}
-.meas tran half_on     avg par('-i(vdd_on)') from={t_end-52u} to={t_end-50u}
+.meas tran cold_core   avg i(vdd) from={t_wake-2u} to={t_wake-1u}
+.meas tran cold_on     avg i(vdd_on) from={t_wake-2u} to={t_wake-1u}
+.meas tran wake_core   avg i(vdd) from={t_end-2u}  to={t_end}
+.meas tran wake_on     avg i(vdd_on) from={t_end-2u}  to={t_end}
+.meas tran half_core   avg i(vdd) from={t_end-52u} to={t_end-50u}
+.meas tran half_on     avg i(vdd_on) from={t_end-52u} to={t_end-50u}
 .meas tran vdds_end    find v(xcore.vdds) at={t_end}
-.meas tran idd_cold_ua param='(cold_core+cold_on)*1e6'
-.meas tran idd_wake_ua param='(wake_core+wake_on)*1e6'
+.meas tran idd_cold_ua param='-(cold_core+cold_on)*1e6'
+.meas tran idd_wake_ua param='-(wake_core+wake_on)*1e6'
 .meas tran idd_ua      param='max(idd_cold_ua, idd_wake_ua)'
-.meas tran idd_on_ua   param='max(cold_on, wake_on)*1e6'
-.meas tran idd_half_ua param='(half_core+half_on)*1e6'
+.meas tran idd_on_ua   param='-min(cold_on, wake_on)*1e6'
+.meas tran idd_half_ua param='-(half_core+half_on)*1e6'
 
 .control
 set num_threads=1

@@ -13,6 +13,7 @@ SAMPLES_PER_IF = 16
 RUN_EDGES = 10
 READY_EDGES = 22
 SETTLE_DB = 1.0
+STEP_BEFORE, STEP_AFTER = 60e-12, 400e-12
 
 
 def db(value):
@@ -69,11 +70,29 @@ def settle_time(data, instants, f_if, amplitude, final_db, t_en):
     return late - t_en
 
 
-def read_margin(data, level, instants):
+def rotation_edges(data, level):
     edges = np.concatenate([crossings(data["time"], data[name], level, rising) for name in ("r1", "r2", "r3", "r4")
                             for rising in (True, False)])
     if not len(edges):
         raise MeasureError("the rotation phases never switch")
+    return np.sort(edges)
+
+
+def rotation_step(data, level, instants, f_if, before, after):
+    """Gain read just before the first rotation edge after each instant, over the gain read just after it."""
+    edges = rotation_edges(data, level)
+    index = np.searchsorted(edges, instants)
+    following = edges[index[index < len(edges)]]
+    following = following[following + after <= data["time"][-1]]
+    if len(following) < SAMPLES_PER_IF:
+        raise MeasureError("too few rotation edges to read the step")
+    early = gain_at(data, following - before, f_if, 1)
+    late = gain_at(data, following + after, f_if, 1)
+    return db(early / late)
+
+
+def read_margin(data, level, instants):
+    edges = rotation_edges(data, level)
     return min(np.min(np.abs(edges - instant)) for instant in instants)
 
 
@@ -83,7 +102,7 @@ def measure():
     f_lo = given["fclk"] / 4
     t_lo, f_if = 1 / f_lo, f_lo / 16
     data = read(run_folder() / "chain.dat", ["en", "clk_seq", "run", "ready", "vdds", "smp", "zi", "zq",
-                                             "r1", "r2", "r3", "r4"])
+                                             "r1", "r2", "r3", "r4", "zi1", "zq1"])
     level = np.max(data["en"]) / 2
 
     rises = crossings(data["time"], data["en"], level)
@@ -105,6 +124,7 @@ def measure():
     gain = gain_at(data, last, f_if, given["amp_wanted"])
     if gain == 0:
         raise MeasureError("the output holds no wanted tone")
+    first = {"time": data["time"], "zi": data["zi1"], "zq": data["zq1"]}
     quarters = [db(gain_at(data, last + step * t_lo / 4, f_if, given["amp_wanted"])) for step in range(4)]
     half = window // 2
     drift = db(gain_at(data, last[half:], f_if, 1)) - db(gain_at(data, last[:half], f_if, 1))
@@ -125,8 +145,10 @@ def measure():
         "reject_db": db(passband[1] / image) if image > 0 else float("inf"),
         "settle_ns": settle_time(data, alone, f_if, given["amp_wanted"], db(gain), t_en) * 1e9,
         "gain_tones_db": db(passband[1]),
+        "gain_filter1_db": db(gain_at(first, last, f_if, given["amp_wanted"])),
         "gain_drift_db": drift,
         "read_spread_db": max(quarters) - min(quarters),
+        "read_step_db": rotation_step(data, level, last, f_if, STEP_BEFORE, STEP_AFTER),
         "read_margin_ps": read_margin(data, level, last) * 1e12,
         "vdds_min_v": np.min(data["vdds"][receiving]),
         "clk_seq_to_run": to_run,

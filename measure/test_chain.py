@@ -50,7 +50,7 @@ class Chain:
     """Synthetic chain bench output: a sequencer, rotation phases and a complex IF."""
 
     def __init__(self, gain_db=31.0, t_settled=150e-9, reject_db=50.0, centre_mhz=28.0, clocks=(10, 22),
-                 sign=1, vdds_dip=None):
+                 sign=1, vdds_dip=None, pole=None):
         self.time = np.arange(0, STOP + STEP / 2, STEP)
         t = self.time
         t_clk = 4 * T_LO
@@ -62,6 +62,12 @@ class Chain:
         gain = 10 ** (gain_db / 20)
         on = np.where(t >= t_settled, gain, 0.0)
         z = on * 2e-3 * np.exp(2j * np.pi * sign * F_IF * t + 0.3j)
+        self.envelope = np.ones_like(t)
+        if pole is not None:
+            # a step to |p| at each rotation (r falling, 0.21 T_LO after smp) and a linear recovery
+            self.step_start = self.smp_start - 0.75 * T_LO + 0.96 * T_LO
+            self.envelope = self.shape(t, pole)
+            z = z * self.envelope
         vdds = np.full_like(t, VDD - 0.01)
         if vdds_dip is not None:
             vdds[np.abs(t - vdds_dip) < 1e-9] = VDD - 0.05
@@ -88,6 +94,11 @@ class Chain:
         image = 10 ** ((self.gain_tones - reject_db) / 20) * 20e-3
         z = z + tones + later * image * np.exp(-2j * np.pi * F_IF * t + 1.1j)
         self.wanted["zi"], self.wanted["zq"] = z.real, z.imag
+        self.wanted["zi1"], self.wanted["zq1"] = z.real / 10, z.imag / 10
+
+    def shape(self, t, pole):
+        share = ((t - self.step_start) / T_LO) % 1
+        return pole + (1 - pole) * share
 
     def run(self, drop=None, garble=False):
         folder = Path(tempfile.mkdtemp())
@@ -116,6 +127,7 @@ class ChainTest(unittest.TestCase):
         self.assertAlmostEqual(figures["reject_db"], 50.0, delta=0.1)
         self.assertAlmostEqual(figures["centre_mhz"], 28.0, delta=0.05)
         self.assertAlmostEqual(figures["gain_tones_db"], chain.gain_tones, delta=0.05)
+        self.assertAlmostEqual(figures["gain_filter1_db"], 11.0, delta=0.05)
         self.assertEqual(figures["clk_seq_to_run"], 10)
         self.assertEqual(figures["clk_seq_to_ready"], 22)
 
@@ -134,6 +146,17 @@ class ChainTest(unittest.TestCase):
         self.assertEqual(done.returncode, 0, done.stderr)
         first_window_end = chain.smp_start + 15 * T_LO
         self.assertAlmostEqual(figures["settle_ns"], (first_window_end - T_EN) * 1e9, delta=0.05)
+
+    def test_rotation_step(self):
+        chain = Chain(pole=0.73)
+        done, figures = chain.run()
+        self.assertEqual(done.returncode, 0, done.stderr)
+        edge = chain.step_start + 100 * T_LO
+        expected = 20 * np.log10(chain.shape(edge - 60e-12, 0.73) / chain.shape(edge + 400e-12, 0.73))
+        self.assertAlmostEqual(figures["read_step_db"], expected, delta=0.05)
+        self.assertGreater(expected, 1.5)
+        done, figures = Chain().run()
+        self.assertAlmostEqual(figures["read_step_db"], 0.0, delta=0.02)
 
     def test_centre_below_and_above(self):
         for centre in (26.0, 28.4):

@@ -43,18 +43,18 @@ C {lab_pin.sym} 20 50 0 1 {name=l17 lab=vdds}
 C {lab_pin.sym} 20 80 0 1 {name=l18 lab=vdds}
 T {long L for a flat mirror ratio} 70 60 0 0 0.2 0.2 {}
 T {Start-up} 500 -690 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -600 0 0 {name=Ms1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -600 0 0 {name=Ms1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -630 0 1 {name=l19 lab=pbias}
 C {lab_pin.sym} 540 -600 0 0 {name=l20 lab=kick}
 C {lab_pin.sym} 580 -570 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 580 -600 0 1 {name=l22 lab=vss}
 T {pulls pbias down while nbias is low} 630 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -430 0 0 {name=Ms2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -430 0 0 {name=Ms2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -460 0 1 {name=l23 lab=kick}
 C {lab_pin.sym} 540 -430 0 0 {name=l24 lab=nbias}
 C {lab_pin.sym} 580 -400 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 580 -430 0 1 {name=l26 lab=vss}
-T {turns Ms1 off once nbias is up} 630 -450 0 0 0.2 0.2 {}
+T {M1 length and density, the kick tracks the threshold of M1} 630 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -260 0 0 {name=Ms3 l=8u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -230 0 1 {name=l27 lab=kick}
 C {lab_pin.sym} 540 -260 0 0 {name=l28 lab=vss}

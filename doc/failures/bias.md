@@ -6,6 +6,22 @@ bias is a beta multiplier. M1 and M2 (K = 8 units of M1) are sg13_lv_nmos at L =
 current density of the signal NMOS in lnta and gm_if, and Rs (rppd, 2 kohm) sets 58 uA per branch at tt.
 M3 and M4 mirror at L = 1 um. Ms1 to Ms3 form the start-up, and Rv1 and Rv2 give vcm = vdds/2.
 
+The start-up keeps the reference out of its zero-current state and also sets how soon it is ready after
+the supply ramp. Ms3 pulls the kick node up with about 1 uA, Ms1 then pulls pbias down, and Ms2 ends the
+kick once nbias carries current. Ms2 has the length and density of M1, so the kick lasts over most of the
+rise of nbias. At ff_hot, where the threshold is lowest, the kick barely fires, and the reference starts on
+its own loop gain a little later than the first cut did.
+
+The table gives the error of nbias against its final value 10 ns and 30 ns after the end of a 10 ns ramp
+(frontend_wake deck, direct ngspice runs with nbias saved), for the first cut and for this revision.
+
+| nbias error | tt | ss_cold | ss_hot | ff_hot |
+|-------------|----|---------|--------|--------|
+| first cut, 10 ns after the ramp | -252 mV | -35 mV | -269 mV | -36 mV |
+| first cut, 30 ns after the ramp | -46 mV | -2.0 mV | -75 mV | -0.7 mV |
+| this revision, 10 ns after the ramp | -15 mV | +3.9 mV | -58 mV | -60 mV |
+| this revision, 30 ns after the ramp | -1.1 mV | -1.0 mV | -5.2 mV | -2.1 mV |
+
 ## 2. Failures met and their fixes
 
 The table lists each failure with its cause and the fix that is in the schematic.
@@ -14,9 +30,22 @@ The table lists each failure with its cause and the fix that is in the schematic
 |---|---------|-------|-----|
 | 1 | the operating point sat in the zero-current state at every corner (1e-11 A) | a beta multiplier has two stable states | start-up Ms1 to Ms3: Ms1 pulls pbias down while nbias is below a threshold, Ms2 turns it off |
 | 2 | gm of the L = 0.13 um signal NMOS in lnta and gm_if fell 1.3 dB more than the reference at ss_cold | the first reference used L = 0.5 um, whose gm tracks another inversion level | M1 and M2 at L = 0.13 um and the same current density as the signal devices |
-| 3 | the reference took about 150 ns to settle after a 20 ns ramp | about 3.5 pF of follower current-source gates in lnta hung on pbias | the followers take their current from a local diode (Mdf in lnta); the reference now settles about 50 ns after the ramp |
+| 3 | the reference took about 150 ns to settle after a 20 ns ramp | about 3.5 pF of follower current-source gates in lnta hung on pbias | the followers take their current from a local diode (Mdf in lnta) |
+| 4 | after a 10 ns ramp nbias was still 46 mV low 30 ns after the ramp at tt and 75 mV low at ss_hot (frontend_wake, direct runs) | Ms2 (2 um at L = 0.5 um) overpowered Ms3 near nbias = 0.3 V, so the kick ended far below the operating point and the reference climbed on its own loop gain | Ms1 and Ms2 at 1 um and L = 0.13 um, so the kick lasts until nbias is near its operating point (section 1) |
 
-## 3. Open figures
+## 3. Start-up figures
+
+The startup row holds the worst supply-current error of bias, lnta and gm_if from 230 ns after the end of
+a 20 ns and of a 10 us ramp. That instant was kept. The table gives the printed figures of the startup bench
+(signoff sim at each corner) for the first cut and for this revision. The worst current is now that of
+gm_if at every corner.
+
+| startup, bias_error_pct | tt | ss_cold | ss_hot | ff_hot |
+|-------------------------|----|---------|--------|--------|
+| first cut | 3.42 | 2.72 | 2.60 | 3.68 |
+| this revision | 0.42 | 0.56 | 0.45 | 0.03 |
+
+## 4. Open figures
 
 The reference gm is not constant enough for the block targets of lnta and gm_if. A direct ngspice run of
 bias with a mirrored L = 0.13 um NMOS at the reference density gave the gm shown below against tt.
@@ -30,12 +59,3 @@ bias with a mirrored L = 0.13 um NMOS at the reference density gave the gm shown
 A scan of 54 variants (W 2 to 8 um, K 4 and 8, L 0.13 to 0.3 um, Rs 1 to 4 kohm) stayed between -1.6 and
 -3.6 dB at ss_cold and +1.1 and +3.2 dB at ff_hot. The rppd spread (+10 %, -8 %) and the body effect of M2
 account for the remainder, and no other kit resistor moves the other way at the slow corners.
-
-The startup row (bias_error_pct, at most 2 %) is missed at every corner, but not by the reference. In the
-startup bench at ff_hot, the bias supply current and the lnta supply current are within 0.05 % of the
-operating point from 230 ns after the ramp; the gm_if supply current is off by 3.7 % there and by 1.1 % at
-800 ns (see gm_if.md, section 3). The printed figures are in the table.
-
-| bench, corner | tt | ss_cold | ss_hot | ff_hot |
-|---------------|----|---------|--------|--------|
-| startup, bias_error_pct | 3.42 | 2.72 | 2.60 | 3.68 |
