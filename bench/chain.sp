@@ -8,7 +8,9 @@
 
 .param fclk=1735.68e6
 .param amp_wanted=2e-3
-.param amp_tone=2e-3
+* Passband tones at 2 mV drove the output into compression at ff_hot, where the
+* gain reaches 40 dB, so they run at 1 mV beside the 2 mV wanted tone.
+.param amp_tone=1e-3
 .param amp_image=20e-3
 .param t_en=20e-9
 .param t_tones=450e-9
@@ -82,4 +84,6 @@ let r4 = v(xstrip.xcore.r4)
 let zi1 = v(xstrip.xcore.i1p) - v(xstrip.xcore.i1n)
 let zq1 = v(xstrip.xcore.q1p) - v(xstrip.xcore.q1n)
 wrdata chain.dat en clk_seq run ready vdds smp zi zq r1 r2 r3 r4 zi1 zq1
+* ngspice time of the run, read by measure/cputime.py
+rusage totalcputime
 .endc

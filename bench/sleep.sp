@@ -13,7 +13,6 @@
 .param t_wake=10e-6
 .param t_sleep=10.3e-6
 .param t_stop_clock=10.35e-6
-.param t_end=110e-6
 
 * ------------------------------------------------------------------------------
 * Supplies, enable and clock
@@ -42,27 +41,34 @@ xload4 if_qn 0 cap_cmim w=18.26u l=18.26u
 cclock if_clk 0 20f
 
 .option reltol=1e-3 klu
-.tran 1n {t_end} 0 20n
 
 * ------------------------------------------------------------------------------
 * Currents
 * ------------------------------------------------------------------------------
-
-.meas tran cold_core   avg i(vdd) from={t_wake-2u} to={t_wake-1u}
-.meas tran cold_on     avg i(vdd_on) from={t_wake-2u} to={t_wake-1u}
-.meas tran wake_core   avg i(vdd) from={t_end-2u}  to={t_end}
-.meas tran wake_on     avg i(vdd_on) from={t_end-2u}  to={t_end}
-.meas tran half_core   avg i(vdd) from={t_end-52u} to={t_end-50u}
-.meas tran half_on     avg i(vdd_on) from={t_end-52u} to={t_end-50u}
-.meas tran vdds_end    find v(xcore.vdds) at={t_end}
-.meas tran idd_cold_ua param='-(cold_core+cold_on)*1e6'
-.meas tran idd_wake_ua param='-(wake_core+wake_on)*1e6'
-.meas tran idd_ua      param='max(idd_cold_ua, idd_wake_ua)'
-.meas tran idd_on_ua   param='-min(cold_on, wake_on)*1e6'
-.meas tran idd_half_ua param='-(half_core+half_on)*1e6'
+* cold: 8 to 9 us, before the wake at 10 us; after the wake: 108 to 110 us,
+* with 58 to 60 us as a check that the current has stopped moving
 
 .control
 set num_threads=1
 save vdd#branch vdd_on#branch xcore.vdds
-run
+tran 1n 110u 0 20n
+meas tran cold_core avg i(vdd) from=8u to=9u
+meas tran cold_on avg i(vdd_on) from=8u to=9u
+meas tran wake_core avg i(vdd) from=108u to=110u
+meas tran wake_on avg i(vdd_on) from=108u to=110u
+meas tran half_core avg i(vdd) from=58u to=60u
+meas tran half_on avg i(vdd_on) from=58u to=60u
+meas tran vdds_end find v(xcore.vdds) at=109u
+let idd_cold_ua = -(cold_core + cold_on) * 1e6
+let idd_wake_ua = -(wake_core + wake_on) * 1e6
+let idd_half_ua = -(half_core + half_on) * 1e6
+let idd_on_cold_ua = -cold_on * 1e6
+let idd_on_wake_ua = -wake_on * 1e6
+let idd_ua = idd_cold_ua
+if idd_wake_ua > idd_cold_ua
+  let idd_ua = idd_wake_ua
+end
+print idd_ua idd_cold_ua idd_wake_ua idd_half_ua idd_on_cold_ua idd_on_wake_ua
+* ngspice time of the run, read by measure/cputime.py
+rusage totalcputime
 .endc

@@ -83,5 +83,7 @@ let ibias = i(vbias)
 let ilnta = i(vlnta)
 let igm = i(vgm)
 wrdata startup_10us.dat ibias ilnta igm
+* ngspice time of the run, read by measure/cputime.py
+rusage totalcputime
 .endc
 .end

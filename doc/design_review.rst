@@ -46,8 +46,9 @@ a record.
      - Every parasitic effect lowers the centre, to 25.66 MHz (-5.4%) at
        ss_hot with three 500 MHz poles and an RF node at 1.5% of CH1.
      - high
-     - CR/CH sized at 13:30 for the measured centre at tt, RF node below 1.5%
-       of CH1, only the spread over corners budgeted.
+     - CR/CH sized for the measured centre of the whole chain (12:24 units in
+       the sampler, 9:9 with the 500 fF ADC load in csbpf), RF node at 1.5% of
+       CH1, only the spread over corners budgeted.
      - chain.centre_mhz at every corner; sampler_pole and csbpf_pole print
        the pole angle. The model sweep of RF-node capacitance and shaping poles
        waits for the model and stands in signoff/pending.
@@ -57,8 +58,10 @@ a record.
      - medium
      - Mixer-stage lambda at most 0.03, gm-cell stage at most 0.06, both at the
        corner of highest current.
-     - sampler_pole, csbpf_pole (pole magnitude, lambda) and gm_if_ac (output
-       resistance, lambda) at every corner.
+     - sampler_pole, csbpf_pole (pole magnitude, and lambda against the drawn
+       pole of the netlist's own units) and gm_if_ac (output resistance,
+       lambda) at every corner. The shares missed at ff_hot stand in
+       signoff/pending.
    * - R5
      - Reading z on the rising edge of p1 lands on the 2.3 dB rotation step, on
        either side by corner.
@@ -97,8 +100,8 @@ a record.
      - medium
      - The sleep and power decks run the synthesised sequencer from the kit's
        cell netlists on vdd, with clk_seq from the real phases block.
-     - The sleep deck prints idd_on_ua (always-on) beside idd_ua, from a cold
-       start and after a wake.
+     - The sleep deck prints idd_on_cold_ua and idd_on_wake_ua (always-on)
+       beside idd_ua, from a cold start and after a wake.
    * - R10
      - An en pulse of 5 ns releases the reset as the gated clock rises, and
        STA infers a clock-gating check with negative slack.
@@ -128,7 +131,8 @@ a record.
      - lnta got a hold port, and hold precharges every gate and coupling node
        of lnta and gm_if, so no node is left to settle on its own.
      - chain prints gain_drift_db, the gain change over the last four IF
-       periods.
+       periods. No reference run of several bias time constants has been
+       made, and the case stands in signoff/pending.
    * - S3
      - AC-coupled inverters with only a replica loop have an open-loop output
        level with a gain of 50 to 91, so 4 mV of mismatch moves an output by

@@ -1,8 +1,10 @@
 # ------------------------------------------------------------------------------
 # cputime.py               ngspice time of each bench from signoff's logs
 # ------------------------------------------------------------------------------
-# ngspice prints no CPU time in batch mode. Each run is one thread, so its own
-# "Total elapsed time" stands for its CPU time while the cores are not shared.
+# Each deck ends its control block with "rusage totalcputime", which ngspice 45
+# prints as "Total elapsed time (seconds) = ...": the time since ngspice started.
+# Each run is one thread, so it stands for the run's CPU time while the cores
+# are not oversubscribed.
 
 import re
 import sys
@@ -38,11 +40,12 @@ def main():
     except MeasureError as error:
         print(f"error: cputime.py: {error}", file=sys.stderr)
         return 1
-    print(f"{'configuration':<16}{'bench':<16}{'runs':>6}{'total s':>10}{'longest s':>11}")
+    width = max(len(configuration) for configuration, _ in times) + 2
+    print(f"{'configuration':<{width}}{'bench':<16}{'runs':>6}{'total s':>10}{'longest s':>11}")
     for (configuration, bench), seconds in sorted(times.items()):
-        print(f"{configuration:<16}{bench:<16}{len(seconds):>6}{sum(seconds):>10.0f}{max(seconds):>11.0f}")
+        print(f"{configuration:<{width}}{bench:<16}{len(seconds):>6}{sum(seconds):>10.0f}{max(seconds):>11.0f}")
     total = sum(sum(seconds) for seconds in times.values())
-    print(f"{'all':<32}{sum(map(len, times.values())):>6}{total:>10.0f}")
+    print(f"{'all':<{width + 16}}{sum(map(len, times.values())):>6}{total:>10.0f}")
     return 0
 
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from table import MeasureError, main, run_folder
+from table import MeasureError, branch_areas, main, run_folder
 
 BOLTZMANN = 1.380649e-23
 FCLK = 1735.68e6
@@ -57,27 +57,11 @@ print lnta_gm
 ac lin 1 {fif} {fif}
 let gm_if_gm = mag(i(vsense_n) - i(vsense_p))
 print gm_if_gm
+* ngspice time of the run, read by measure/cputime.py
+rusage totalcputime
 .endc
 .end
 """
-
-
-def branch_capacitances(netlist, cell, density):
-    """History and rotating capacitance of one branch, from the cap_cmim units of one subcircuit."""
-    text = Path(netlist).read_text(errors="replace")
-    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", text)
-    if not body:
-        raise MeasureError(f"{netlist}: no subcircuit {cell}")
-    history = rotating = 0.0
-    for node, width, length in re.findall(r"(?im)^x\S+\s+(\S+)\s+\S+\s+cap_cmim\s+w=([\d.e+-]+)\s+l=([\d.e+-]+)", body[0]):
-        area = float(width) * float(length) * 1e12
-        if node.lower().startswith("cr"):
-            rotating += area
-        else:
-            history += area
-    if not history or not rotating:
-        raise MeasureError(f"{netlist}: {cell} has no history or no rotating cap_cmim units")
-    return history * density / 4, rotating * density / 4
 
 
 def value(text, name):
@@ -109,8 +93,8 @@ def measure():
     gm_if = value(done.stdout, "gm_if_gm")
 
     # charge-model gains from the open-circuit source to each filter's complex output
-    history_1, rotating_1 = branch_capacitances(netlist, "sampler", density)
-    history_2, rotating_2 = branch_capacitances(netlist, "csbpf", density)
+    history_1, rotating_1 = (area * density for area in branch_areas(netlist, "sampler"))
+    history_2, rotating_2 = (area * density for area in branch_areas(netlist, "csbpf"))
     history_2 += LOAD_F * density / DENSITY_F_PER_UM2["typ"]
     gain_1 = MIXER_SHARE * lnta_gm / (F_LO * rotating_1)
     gain_2 = gain_1 * GM_CELL_SHARE * gm_if / (F_LO * rotating_2)

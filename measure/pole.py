@@ -3,16 +3,15 @@
 # ------------------------------------------------------------------------------
 
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from table import MeasureError, crossings, main, read
+from table import MeasureError, branch_areas, crossings, main, read
 
 F_LO = 1735.68e6 / 4
-UNITS_CR, UNITS_CH = 13, 30
-DRAWN = abs(UNITS_CH + 1j * UNITS_CR) / (UNITS_CH + UNITS_CR)
 BLOCKS = ("sampler", "csbpf")
 
 # usable cycles: well above the fit's residual and above this share of the first amplitude
@@ -21,9 +20,24 @@ PEAK_SHARE = 1e-3
 MIN_RATIOS = 4
 
 
-def data_file():
-    folder = os.environ.get("SIGNOFF_DIR")
-    return (Path(folder) if folder else Path.cwd()) / "pole.dat"
+def folder():
+    return Path(os.environ.get("SIGNOFF_DIR") or Path.cwd())
+
+
+def load_area(deck):
+    """cap_cmim area of the ADC load on one CH2 node of the bench, in um2."""
+    found = re.findall(r"(?im)^xadc\S*\s+\S+\s+0\s+cap_cmim\s+w=([\d.e+-]+)u\s+l=([\d.e+-]+)u", Path(deck).read_text(errors="replace"))
+    if len(found) != 4:
+        raise MeasureError(f"{deck}: {len(found)} ADC load capacitors (xadc) found, not 4")
+    return float(found[0][0]) * float(found[0][1])
+
+
+def drawn_pole(block):
+    """Pole magnitude of the drawn capacitor ratio, with the bench's ADC load on csbpf."""
+    history, rotating = branch_areas(folder() / "cells.spice", block)
+    if block == "csbpf":
+        history += load_area(folder() / "run.sp")
+    return abs(history + 1j * rotating) / (history + rotating)
 
 
 def samples(data):
@@ -73,13 +87,13 @@ def fit(z):
 def measure():
     if len(sys.argv) != 2 or sys.argv[1] not in BLOCKS:
         raise MeasureError(f"usage: pole.py {'|'.join(BLOCKS)}")
-    pole = fit(samples(read(data_file(), ["zi", "zq", "smp"])))
+    pole = fit(samples(read(folder() / "pole.dat", ["zi", "zq", "smp"])))
     angle = np.degrees(np.angle(pole))
     return {
         "pole_mag": abs(pole),
         "pole_angle_deg": angle,
         "centre_mhz": F_LO * angle / 360 / 1e6,
-        "lambda": 1 - abs(pole) / DRAWN,
+        "lambda": 1 - abs(pole) / drawn_pole(sys.argv[1]),
     }
 
 

@@ -101,6 +101,26 @@ def tone(instants, values, frequency):
     return np.mean(values * np.exp(-2j * np.pi * frequency * instants))
 
 
+def branch_areas(netlist, cell):
+    """History and rotating cap_cmim area of one branch of a filter cell, in um2."""
+    if not Path(netlist).is_file():
+        raise MeasureError(f"{netlist}: no such netlist to count the filter capacitors in")
+    text = Path(netlist).read_text(errors="replace")
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", text)
+    if not body:
+        raise MeasureError(f"{netlist}: no subcircuit {cell}")
+    history = rotating = 0.0
+    for node, width, length in re.findall(r"(?im)^x\S+\s+(\S+)\s+\S+\s+cap_cmim\s+w=([\d.e+-]+)\s+l=([\d.e+-]+)", body[0]):
+        area = float(width) * float(length) * 1e12
+        if node.lower().startswith("cr"):
+            rotating += area
+        else:
+            history += area
+    if not history or not rotating:
+        raise MeasureError(f"{netlist}: {cell} has no history or no rotating cap_cmim units")
+    return history / 4, rotating / 4
+
+
 def main(measure):
     """Run a measure, print its figures, and turn a MeasureError into a clear exit."""
     try:

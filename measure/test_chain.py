@@ -2,16 +2,14 @@
 # test_chain.py            chain measure on signals with known answers
 # ------------------------------------------------------------------------------
 
-import os
-import subprocess
-import sys
 import tempfile
 import unittest
 from pathlib import Path
 
 import numpy as np
 
-HERE = Path(__file__).resolve().parent
+from testing import run_measure
+
 VDD = 1.2
 FCLK = 1735.68e6
 F_LO = FCLK / 4
@@ -108,12 +106,7 @@ class Chain:
         if garble:
             with open(folder / "chain.dat", "a") as file:
                 file.write("1e-9 0.5 nonsense 0.1\n")
-        done = subprocess.run([sys.executable, str(HERE / "chain.py"), str(deck)], capture_output=True, text=True,
-                              env=os.environ | {"SIGNOFF_DIR": str(folder)})
-        figures = {}
-        for line in done.stdout.splitlines():
-            name, _, value = line.partition(" = ")
-            figures[name] = float(value)
+        done, figures = run_measure("chain.py", folder, deck)
         return done, figures
 
 
@@ -192,8 +185,7 @@ class ChainTest(unittest.TestCase):
     def test_missing_file_fails(self):
         folder = Path(tempfile.mkdtemp())
         (folder / "chain.sp").write_text(DECK)
-        done = subprocess.run([sys.executable, str(HERE / "chain.py"), str(folder / "chain.sp")], capture_output=True,
-                              text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
+        done, _ = run_measure("chain.py", folder, folder / "chain.sp")
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("no such file", done.stderr)
 

@@ -2,9 +2,6 @@
 # test_loops.py            loop measure on synthetic loops
 # ------------------------------------------------------------------------------
 
-import os
-import subprocess
-import sys
 import tempfile
 import unittest
 from pathlib import Path
@@ -12,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from loops import margins
+from testing import run_measure
 
-HERE = Path(__file__).resolve().parent
 FREQUENCY = np.logspace(3, 11, 8 * 40 + 1)
 
 
@@ -40,13 +37,7 @@ def write(folder, name, frequency, value):
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, str(HERE / "loops.py")], capture_output=True, text=True,
-                          env=os.environ | {"SIGNOFF_DIR": str(folder)})
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return done, figures
+    return run_measure("loops.py", folder)
 
 
 class LoopsTest(unittest.TestCase):

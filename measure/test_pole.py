@@ -2,16 +2,14 @@
 # test_pole.py             pole measure on decays with known answers
 # ------------------------------------------------------------------------------
 
-import os
-import subprocess
-import sys
 import tempfile
 import unittest
 from pathlib import Path
 
 import numpy as np
 
-HERE = Path(__file__).resolve().parent
+from testing import run_measure
+
 VDD = 1.2
 F_LO = 1735.68e6 / 4
 T_LO = 1 / F_LO
@@ -38,10 +36,25 @@ def write(folder, columns, names=None):
     np.savetxt(folder / "pole.dat", rows, header=header, comments="", fmt="%.9e")
 
 
+def cells(history, rotating, width):
+    """A filter subcircuit with its branch units, as xschem writes them."""
+    lines = []
+    for branch, node in enumerate(("i1p", "q1p", "i1n", "q1n")):
+        lines += [f"XCH{branch}u{unit} {node} vss cap_cmim w={width}e-6 l={width}e-6 m=1" for unit in range(history)]
+        lines += [f"XCR{branch}u{unit} cr{branch} vss cap_cmim w={width}e-6 l={width}e-6 m=1" for unit in range(rotating)]
+    return "\n".join(lines)
+
+
+def write_cells(folder, loads=4):
+    text = (f".subckt sampler rf vss\n{cells(30, 13, 7)}\n.ends\n"
+            f".subckt csbpf i2p vss\n{cells(9, 9, 5.8)}\n.ends\n")
+    (folder / "cells.spice").write_text(text)
+    adc = "".join(f"Xadc{n} node{n} 0 cap_cmim w=18.26u l=18.26u\n" for n in range(loads))
+    (folder / "run.sp").write_text(f"* pole bench\n{adc}.end\n")
+
+
 def run(folder, block="sampler"):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(HERE / "pole.py"), block], env=env,
-                          capture_output=True, text=True)
+    return run_measure("pole.py", folder, block)[0]
 
 
 def figures(output):
@@ -56,13 +69,22 @@ class PoleTest(unittest.TestCase):
 
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp())
+        write_cells(self.folder)
 
-    def measure(self, pole, **options):
+    def measure(self, pole, block="sampler", **options):
         time, z, smp = decay(pole, **options)
         write(self.folder, {"time": time, "zi": z.real, "zq": z.imag, "smp": smp})
-        result = run(self.folder)
+        result = run(self.folder, block)
         self.assertEqual(result.returncode, 0, result.stderr)
         return figures(result.stdout)
+
+    def assert_fails(self, pole, text, block="sampler", until=None):
+        time, z, smp = decay(pole)
+        keep = time < until if until else slice(None)
+        write(self.folder, {"time": time[keep], "zi": z.real[keep], "zq": z.imag[keep], "smp": smp[keep]})
+        result = run(self.folder, block)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn(text, result.stderr)
 
     def test_drawn_pole(self):
         pole = 0.74 * np.exp(1j * np.radians(23.4))
@@ -72,6 +94,27 @@ class PoleTest(unittest.TestCase):
         self.assertAlmostEqual(values["centre_mhz"], F_LO * 23.4 / 360 / 1e6, delta=0.05)
         drawn = abs(30 + 13j) / 43
         self.assertAlmostEqual(values["lambda"], 1 - 0.74 / drawn, delta=2e-3)
+
+    def test_csbpf_drawn_pole_counts_the_load(self):
+        values = self.measure(0.70 * np.exp(1j * np.radians(25)), block="csbpf")
+        history, rotating = 9 * 5.8 ** 2 + 18.26 ** 2, 9 * 5.8 ** 2
+        drawn = abs(history + 1j * rotating) / (history + rotating)
+        self.assertAlmostEqual(values["lambda"], 1 - 0.70 / drawn, delta=2e-3)
+
+    def test_unit_counts_are_read(self):
+        # 26 history units against 30 moves the drawn pole, and lambda with it
+        (self.folder / "cells.spice").write_text(f".subckt sampler rf vss\n{cells(26, 13, 7)}\n.ends\n")
+        values = self.measure(0.74 * np.exp(1j * np.radians(23.4)))
+        drawn = abs(26 + 13j) / 39
+        self.assertAlmostEqual(values["lambda"], 1 - 0.74 / drawn, delta=2e-3)
+
+    def test_missing_cells_fail(self):
+        (self.folder / "cells.spice").unlink()
+        self.assert_fails(0.74, "cells.spice")
+
+    def test_csbpf_without_load_fails(self):
+        write_cells(self.folder, loads=0)
+        self.assert_fails(0.74, "ADC load", block="csbpf")
 
     def test_rotation_sign(self):
         values = self.measure(0.74 * np.exp(-1j * np.radians(23.4)))
@@ -108,19 +151,10 @@ class PoleTest(unittest.TestCase):
         self.assertIn("zq", result.stderr)
 
     def test_too_few_edges(self):
-        time, z, smp = decay(0.74)
-        keep = time < 3 * T_LO
-        write(self.folder, {"time": time[keep], "zi": z.real[keep], "zq": z.imag[keep], "smp": smp[keep]})
-        result = run(self.folder)
-        self.assertNotEqual(result.returncode, 0)
-        self.assertIn("smp rising edges", result.stderr)
+        self.assert_fails(0.74, "smp rising edges", until=3 * T_LO)
 
     def test_too_few_usable_cycles(self):
-        time, z, smp = decay(0.05)
-        write(self.folder, {"time": time, "zi": z.real, "zq": z.imag, "smp": smp})
-        result = run(self.folder)
-        self.assertNotEqual(result.returncode, 0)
-        self.assertIn("usable decay cycles", result.stderr)
+        self.assert_fails(0.05, "usable decay cycles")
 
     def test_unknown_block(self):
         result = run(self.folder, block="lnta")

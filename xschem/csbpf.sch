@@ -213,7 +213,7 @@ C {sg13g2_pr/cap_cpara.sym} 750 900 0 0 {name=Cwr4 model=cparasitic C=12f spicep
 C {lab_pin.sym} 750 870 0 0 {name=l129 lab=r4}
 C {lab_pin.sym} 750 930 0 0 {name=l130 lab=vss}
 T {estimated wire load} 790 890 0 0 0.15 0.15 {}
-T {history capacitors CH, 20 units of 5.8u x 5.8u per branch, each unit its own instance, bottom plate (MINUS) on vss} 0 1220 0 0 0.3 0.3 {}
+T {history capacitors CH, 9 units of 5.8u x 5.8u per branch, each unit its own instance, bottom plate (MINUS) on vss} 0 1220 0 0 0.3 0.3 {}
 T {i2p: one unit of CH} -300 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CHp1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 0 {name=l131 lab=i2p}
@@ -242,39 +242,6 @@ C {lab_pin.sym} 840 1330 0 0 {name=l146 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 960 1300 0 0 {name=CHp9 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 1270 0 0 {name=l147 lab=i2p}
 C {lab_pin.sym} 960 1330 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1080 1300 0 0 {name=CHp10 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1080 1270 0 0 {name=l149 lab=i2p}
-C {lab_pin.sym} 1080 1330 0 0 {name=l150 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 1300 0 0 {name=CHp11 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1270 0 0 {name=l151 lab=i2p}
-C {lab_pin.sym} 1200 1330 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1320 1300 0 0 {name=CHp12 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1320 1270 0 0 {name=l153 lab=i2p}
-C {lab_pin.sym} 1320 1330 0 0 {name=l154 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1440 1300 0 0 {name=CHp13 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1440 1270 0 0 {name=l155 lab=i2p}
-C {lab_pin.sym} 1440 1330 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 1300 0 0 {name=CHp14 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 1270 0 0 {name=l157 lab=i2p}
-C {lab_pin.sym} 1560 1330 0 0 {name=l158 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1680 1300 0 0 {name=CHp15 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1680 1270 0 0 {name=l159 lab=i2p}
-C {lab_pin.sym} 1680 1330 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1800 1300 0 0 {name=CHp16 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 1270 0 0 {name=l161 lab=i2p}
-C {lab_pin.sym} 1800 1330 0 0 {name=l162 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1920 1300 0 0 {name=CHp17 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1920 1270 0 0 {name=l163 lab=i2p}
-C {lab_pin.sym} 1920 1330 0 0 {name=l164 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2040 1300 0 0 {name=CHp18 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2040 1270 0 0 {name=l165 lab=i2p}
-C {lab_pin.sym} 2040 1330 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2160 1300 0 0 {name=CHp19 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2160 1270 0 0 {name=l167 lab=i2p}
-C {lab_pin.sym} 2160 1330 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2280 1300 0 0 {name=CHp20 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2280 1270 0 0 {name=l169 lab=i2p}
-C {lab_pin.sym} 2280 1330 0 0 {name=l170 lab=vss}
 T {q2p: one unit of CH} -300 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1460 0 0 {name=CHqp1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1430 0 0 {name=l171 lab=q2p}
@@ -303,39 +270,6 @@ C {lab_pin.sym} 840 1490 0 0 {name=l186 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 960 1460 0 0 {name=CHqp9 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 1430 0 0 {name=l187 lab=q2p}
 C {lab_pin.sym} 960 1490 0 0 {name=l188 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1080 1460 0 0 {name=CHqp10 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1080 1430 0 0 {name=l189 lab=q2p}
-C {lab_pin.sym} 1080 1490 0 0 {name=l190 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 1460 0 0 {name=CHqp11 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1430 0 0 {name=l191 lab=q2p}
-C {lab_pin.sym} 1200 1490 0 0 {name=l192 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1320 1460 0 0 {name=CHqp12 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1320 1430 0 0 {name=l193 lab=q2p}
-C {lab_pin.sym} 1320 1490 0 0 {name=l194 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1440 1460 0 0 {name=CHqp13 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1440 1430 0 0 {name=l195 lab=q2p}
-C {lab_pin.sym} 1440 1490 0 0 {name=l196 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 1460 0 0 {name=CHqp14 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 1430 0 0 {name=l197 lab=q2p}
-C {lab_pin.sym} 1560 1490 0 0 {name=l198 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1680 1460 0 0 {name=CHqp15 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1680 1430 0 0 {name=l199 lab=q2p}
-C {lab_pin.sym} 1680 1490 0 0 {name=l200 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1800 1460 0 0 {name=CHqp16 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 1430 0 0 {name=l201 lab=q2p}
-C {lab_pin.sym} 1800 1490 0 0 {name=l202 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1920 1460 0 0 {name=CHqp17 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1920 1430 0 0 {name=l203 lab=q2p}
-C {lab_pin.sym} 1920 1490 0 0 {name=l204 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2040 1460 0 0 {name=CHqp18 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2040 1430 0 0 {name=l205 lab=q2p}
-C {lab_pin.sym} 2040 1490 0 0 {name=l206 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2160 1460 0 0 {name=CHqp19 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2160 1430 0 0 {name=l207 lab=q2p}
-C {lab_pin.sym} 2160 1490 0 0 {name=l208 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2280 1460 0 0 {name=CHqp20 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2280 1430 0 0 {name=l209 lab=q2p}
-C {lab_pin.sym} 2280 1490 0 0 {name=l210 lab=vss}
 T {i2n: one unit of CH} -300 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1620 0 0 {name=CHn1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1590 0 0 {name=l211 lab=i2n}
@@ -364,39 +298,6 @@ C {lab_pin.sym} 840 1650 0 0 {name=l226 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 960 1620 0 0 {name=CHn9 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 1590 0 0 {name=l227 lab=i2n}
 C {lab_pin.sym} 960 1650 0 0 {name=l228 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1080 1620 0 0 {name=CHn10 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1080 1590 0 0 {name=l229 lab=i2n}
-C {lab_pin.sym} 1080 1650 0 0 {name=l230 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 1620 0 0 {name=CHn11 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1590 0 0 {name=l231 lab=i2n}
-C {lab_pin.sym} 1200 1650 0 0 {name=l232 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1320 1620 0 0 {name=CHn12 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1320 1590 0 0 {name=l233 lab=i2n}
-C {lab_pin.sym} 1320 1650 0 0 {name=l234 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1440 1620 0 0 {name=CHn13 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1440 1590 0 0 {name=l235 lab=i2n}
-C {lab_pin.sym} 1440 1650 0 0 {name=l236 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 1620 0 0 {name=CHn14 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 1590 0 0 {name=l237 lab=i2n}
-C {lab_pin.sym} 1560 1650 0 0 {name=l238 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1680 1620 0 0 {name=CHn15 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1680 1590 0 0 {name=l239 lab=i2n}
-C {lab_pin.sym} 1680 1650 0 0 {name=l240 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1800 1620 0 0 {name=CHn16 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 1590 0 0 {name=l241 lab=i2n}
-C {lab_pin.sym} 1800 1650 0 0 {name=l242 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1920 1620 0 0 {name=CHn17 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1920 1590 0 0 {name=l243 lab=i2n}
-C {lab_pin.sym} 1920 1650 0 0 {name=l244 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2040 1620 0 0 {name=CHn18 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2040 1590 0 0 {name=l245 lab=i2n}
-C {lab_pin.sym} 2040 1650 0 0 {name=l246 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2160 1620 0 0 {name=CHn19 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2160 1590 0 0 {name=l247 lab=i2n}
-C {lab_pin.sym} 2160 1650 0 0 {name=l248 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2280 1620 0 0 {name=CHn20 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2280 1590 0 0 {name=l249 lab=i2n}
-C {lab_pin.sym} 2280 1650 0 0 {name=l250 lab=vss}
 T {q2n: one unit of CH} -300 1770 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1780 0 0 {name=CHqn1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1750 0 0 {name=l251 lab=q2n}
@@ -425,40 +326,7 @@ C {lab_pin.sym} 840 1810 0 0 {name=l266 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 960 1780 0 0 {name=CHqn9 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 1750 0 0 {name=l267 lab=q2n}
 C {lab_pin.sym} 960 1810 0 0 {name=l268 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1080 1780 0 0 {name=CHqn10 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1080 1750 0 0 {name=l269 lab=q2n}
-C {lab_pin.sym} 1080 1810 0 0 {name=l270 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 1780 0 0 {name=CHqn11 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1750 0 0 {name=l271 lab=q2n}
-C {lab_pin.sym} 1200 1810 0 0 {name=l272 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1320 1780 0 0 {name=CHqn12 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1320 1750 0 0 {name=l273 lab=q2n}
-C {lab_pin.sym} 1320 1810 0 0 {name=l274 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1440 1780 0 0 {name=CHqn13 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1440 1750 0 0 {name=l275 lab=q2n}
-C {lab_pin.sym} 1440 1810 0 0 {name=l276 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 1780 0 0 {name=CHqn14 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 1750 0 0 {name=l277 lab=q2n}
-C {lab_pin.sym} 1560 1810 0 0 {name=l278 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1680 1780 0 0 {name=CHqn15 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1680 1750 0 0 {name=l279 lab=q2n}
-C {lab_pin.sym} 1680 1810 0 0 {name=l280 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1800 1780 0 0 {name=CHqn16 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 1750 0 0 {name=l281 lab=q2n}
-C {lab_pin.sym} 1800 1810 0 0 {name=l282 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1920 1780 0 0 {name=CHqn17 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1920 1750 0 0 {name=l283 lab=q2n}
-C {lab_pin.sym} 1920 1810 0 0 {name=l284 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2040 1780 0 0 {name=CHqn18 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2040 1750 0 0 {name=l285 lab=q2n}
-C {lab_pin.sym} 2040 1810 0 0 {name=l286 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2160 1780 0 0 {name=CHqn19 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2160 1750 0 0 {name=l287 lab=q2n}
-C {lab_pin.sym} 2160 1810 0 0 {name=l288 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2280 1780 0 0 {name=CHqn20 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2280 1750 0 0 {name=l289 lab=q2n}
-C {lab_pin.sym} 2280 1810 0 0 {name=l290 lab=vss}
-T {rotating capacitors CR, 14 units each, 14:30 with the 500 fF load, which sets the chain centre at tt. The top plate (PLUS) rotates and the bottom plate stays on vss, so the larger} 0 1930 0 0 0.3 0.3 {}
+T {rotating capacitors CR, 9 units each. 9:19 with the 500 fF load (10 unit equivalents) gives 0.47 for the chain centre, and the small CR2 gives stage 2 its gain. The top plate (PLUS) rotates and the bottom plate stays on vss, so the larger} 0 1930 0 0 0.3 0.3 {}
 T {bottom-plate parasitic is shorted and never carries charge from one branch to the next} 0 1960 0 0 0.3 0.3 {}
 T {cra: one unit of CR} -300 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2040 0 0 {name=CRa1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
@@ -488,21 +356,6 @@ C {lab_pin.sym} 840 2070 0 0 {name=l306 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 960 2040 0 0 {name=CRa9 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 2010 0 0 {name=l307 lab=cra}
 C {lab_pin.sym} 960 2070 0 0 {name=l308 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1080 2040 0 0 {name=CRa10 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1080 2010 0 0 {name=l309 lab=cra}
-C {lab_pin.sym} 1080 2070 0 0 {name=l310 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 2040 0 0 {name=CRa11 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 2010 0 0 {name=l311 lab=cra}
-C {lab_pin.sym} 1200 2070 0 0 {name=l312 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1320 2040 0 0 {name=CRa12 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1320 2010 0 0 {name=l313 lab=cra}
-C {lab_pin.sym} 1320 2070 0 0 {name=l314 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1440 2040 0 0 {name=CRa13 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1440 2010 0 0 {name=l315 lab=cra}
-C {lab_pin.sym} 1440 2070 0 0 {name=l316 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 2040 0 0 {name=CRa14 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 2010 0 0 {name=l315u lab=cra}
-C {lab_pin.sym} 1560 2070 0 0 {name=l316u lab=vss}
 T {crb: one unit of CR} -300 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CRb1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2170 0 0 {name=l317 lab=crb}
@@ -531,21 +384,6 @@ C {lab_pin.sym} 840 2230 0 0 {name=l332 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 960 2200 0 0 {name=CRb9 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 2170 0 0 {name=l333 lab=crb}
 C {lab_pin.sym} 960 2230 0 0 {name=l334 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1080 2200 0 0 {name=CRb10 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1080 2170 0 0 {name=l335 lab=crb}
-C {lab_pin.sym} 1080 2230 0 0 {name=l336 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 2200 0 0 {name=CRb11 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 2170 0 0 {name=l337 lab=crb}
-C {lab_pin.sym} 1200 2230 0 0 {name=l338 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1320 2200 0 0 {name=CRb12 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1320 2170 0 0 {name=l339 lab=crb}
-C {lab_pin.sym} 1320 2230 0 0 {name=l340 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1440 2200 0 0 {name=CRb13 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1440 2170 0 0 {name=l341 lab=crb}
-C {lab_pin.sym} 1440 2230 0 0 {name=l342 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 2200 0 0 {name=CRb14 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 2170 0 0 {name=l341u lab=crb}
-C {lab_pin.sym} 1560 2230 0 0 {name=l342u lab=vss}
 T {crc: one unit of CR} -300 2350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2360 0 0 {name=CRc1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2330 0 0 {name=l343 lab=crc}
@@ -574,21 +412,6 @@ C {lab_pin.sym} 840 2390 0 0 {name=l358 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 960 2360 0 0 {name=CRc9 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 2330 0 0 {name=l359 lab=crc}
 C {lab_pin.sym} 960 2390 0 0 {name=l360 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1080 2360 0 0 {name=CRc10 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1080 2330 0 0 {name=l361 lab=crc}
-C {lab_pin.sym} 1080 2390 0 0 {name=l362 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 2360 0 0 {name=CRc11 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 2330 0 0 {name=l363 lab=crc}
-C {lab_pin.sym} 1200 2390 0 0 {name=l364 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1320 2360 0 0 {name=CRc12 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1320 2330 0 0 {name=l365 lab=crc}
-C {lab_pin.sym} 1320 2390 0 0 {name=l366 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1440 2360 0 0 {name=CRc13 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1440 2330 0 0 {name=l367 lab=crc}
-C {lab_pin.sym} 1440 2390 0 0 {name=l368 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 2360 0 0 {name=CRc14 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 2330 0 0 {name=l367u lab=crc}
-C {lab_pin.sym} 1560 2390 0 0 {name=l368u lab=vss}
 T {crd: one unit of CR} -300 2510 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2520 0 0 {name=CRd1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2490 0 0 {name=l369 lab=crd}
@@ -617,18 +440,3 @@ C {lab_pin.sym} 840 2550 0 0 {name=l384 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 960 2520 0 0 {name=CRd9 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 2490 0 0 {name=l385 lab=crd}
 C {lab_pin.sym} 960 2550 0 0 {name=l386 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1080 2520 0 0 {name=CRd10 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1080 2490 0 0 {name=l387 lab=crd}
-C {lab_pin.sym} 1080 2550 0 0 {name=l388 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 2520 0 0 {name=CRd11 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 2490 0 0 {name=l389 lab=crd}
-C {lab_pin.sym} 1200 2550 0 0 {name=l390 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1320 2520 0 0 {name=CRd12 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1320 2490 0 0 {name=l391 lab=crd}
-C {lab_pin.sym} 1320 2550 0 0 {name=l392 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1440 2520 0 0 {name=CRd13 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1440 2490 0 0 {name=l393 lab=crd}
-C {lab_pin.sym} 1440 2550 0 0 {name=l394 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 2520 0 0 {name=CRd14 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 2490 0 0 {name=l393u lab=crd}
-C {lab_pin.sym} 1560 2550 0 0 {name=l394u lab=vss}

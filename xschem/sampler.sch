@@ -29,25 +29,25 @@ C {lab_pin.sym} 20 -730 0 0 {name=l16 lab=rf}
 C {lab_pin.sym} -20 -700 0 1 {name=l17 lab=p1}
 C {lab_pin.sym} 20 -670 0 0 {name=l18 lab=i1p}
 C {lab_pin.sym} 20 -700 0 0 {name=l19 lab=vss}
-T {6u in two fingers: 107 ohm at tt and 162 ohm at ss_hot, rf on the shared drain keeps the RF node at 27 fF, 1.2% of CH1} 40 -710 0 0 0.15 0.15 {}
+T {6u in two fingers: 107 ohm at tt and 162 ohm at ss_hot, rf on the shared drain keeps the switches at 27 fF of the RF node, 1.5% of CH1} 40 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -700 0 0 {name=MX2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -730 0 0 {name=l20 lab=rf}
 C {lab_pin.sym} 280 -700 0 1 {name=l21 lab=p2}
 C {lab_pin.sym} 320 -670 0 0 {name=l22 lab=q1n}
 C {lab_pin.sym} 320 -700 0 0 {name=l23 lab=vss}
-T {6u in two fingers: 107 ohm at tt and 162 ohm at ss_hot, rf on the shared drain keeps the RF node at 27 fF, 1.2% of CH1} 340 -710 0 0 0.15 0.15 {}
+T {6u in two fingers: 107 ohm at tt and 162 ohm at ss_hot, rf on the shared drain keeps the switches at 27 fF of the RF node, 1.5% of CH1} 340 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -700 0 0 {name=MX3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -730 0 0 {name=l24 lab=rf}
 C {lab_pin.sym} 580 -700 0 1 {name=l25 lab=p3}
 C {lab_pin.sym} 620 -670 0 0 {name=l26 lab=i1n}
 C {lab_pin.sym} 620 -700 0 0 {name=l27 lab=vss}
-T {6u in two fingers: 107 ohm at tt and 162 ohm at ss_hot, rf on the shared drain keeps the RF node at 27 fF, 1.2% of CH1} 640 -710 0 0 0.15 0.15 {}
+T {6u in two fingers: 107 ohm at tt and 162 ohm at ss_hot, rf on the shared drain keeps the switches at 27 fF of the RF node, 1.5% of CH1} 640 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -700 0 0 {name=MX4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -730 0 0 {name=l28 lab=rf}
 C {lab_pin.sym} 880 -700 0 1 {name=l29 lab=p4}
 C {lab_pin.sym} 920 -670 0 0 {name=l30 lab=q1p}
 C {lab_pin.sym} 920 -700 0 0 {name=l31 lab=vss}
-T {6u in two fingers: 107 ohm at tt and 162 ohm at ss_hot, rf on the shared drain keeps the RF node at 27 fF, 1.2% of CH1} 940 -710 0 0 0.15 0.15 {}
+T {6u in two fingers: 107 ohm at tt and 162 ohm at ss_hot, rf on the shared drain keeps the switches at 27 fF of the RF node, 1.5% of CH1} 940 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -700 0 0 {name=MHrf l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -730 0 0 {name=l32 lab=rf}
 C {lab_pin.sym} 1180 -700 0 1 {name=l33 lab=hold}
@@ -269,7 +269,7 @@ C {sg13g2_pr/cap_cpara.sym} 1750 900 0 0 {name=Cwp4 model=cparasitic C=8f spicep
 C {lab_pin.sym} 1750 870 0 0 {name=l164 lab=p4}
 C {lab_pin.sym} 1750 930 0 0 {name=l165 lab=vss}
 T {estimated wire load} 1790 890 0 0 0.15 0.15 {}
-T {history capacitors CH, 29 units of 7u x 7u per branch, each unit its own instance, bottom plate (MINUS) on vss} 0 1220 0 0 0.3 0.3 {}
+T {history capacitors CH, 24 units of 7u x 7u per branch, each unit its own instance, bottom plate (MINUS) on vss} 0 1220 0 0 0.3 0.3 {}
 T {i1p: one unit of CH} -300 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CHp1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 0 {name=l166 lab=i1p}
@@ -343,21 +343,6 @@ C {lab_pin.sym} 2640 1330 0 0 {name=l211 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2760 1300 0 0 {name=CHp24 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2760 1270 0 0 {name=l212 lab=i1p}
 C {lab_pin.sym} 2760 1330 0 0 {name=l213 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2880 1300 0 0 {name=CHp25 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2880 1270 0 0 {name=l214 lab=i1p}
-C {lab_pin.sym} 2880 1330 0 0 {name=l215 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3000 1300 0 0 {name=CHp26 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3000 1270 0 0 {name=l216 lab=i1p}
-C {lab_pin.sym} 3000 1330 0 0 {name=l217 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3120 1300 0 0 {name=CHp27 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3120 1270 0 0 {name=l218 lab=i1p}
-C {lab_pin.sym} 3120 1330 0 0 {name=l219 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3240 1300 0 0 {name=CHp28 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3240 1270 0 0 {name=l220 lab=i1p}
-C {lab_pin.sym} 3240 1330 0 0 {name=l221 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3360 1300 0 0 {name=CHp29 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3360 1270 0 0 {name=l222 lab=i1p}
-C {lab_pin.sym} 3360 1330 0 0 {name=l223 lab=vss}
 T {q1p: one unit of CH} -300 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1460 0 0 {name=CHqp1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1430 0 0 {name=l226 lab=q1p}
@@ -431,21 +416,6 @@ C {lab_pin.sym} 2640 1490 0 0 {name=l271 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2760 1460 0 0 {name=CHqp24 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2760 1430 0 0 {name=l272 lab=q1p}
 C {lab_pin.sym} 2760 1490 0 0 {name=l273 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2880 1460 0 0 {name=CHqp25 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2880 1430 0 0 {name=l274 lab=q1p}
-C {lab_pin.sym} 2880 1490 0 0 {name=l275 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3000 1460 0 0 {name=CHqp26 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3000 1430 0 0 {name=l276 lab=q1p}
-C {lab_pin.sym} 3000 1490 0 0 {name=l277 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3120 1460 0 0 {name=CHqp27 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3120 1430 0 0 {name=l278 lab=q1p}
-C {lab_pin.sym} 3120 1490 0 0 {name=l279 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3240 1460 0 0 {name=CHqp28 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3240 1430 0 0 {name=l280 lab=q1p}
-C {lab_pin.sym} 3240 1490 0 0 {name=l281 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3360 1460 0 0 {name=CHqp29 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3360 1430 0 0 {name=l282 lab=q1p}
-C {lab_pin.sym} 3360 1490 0 0 {name=l283 lab=vss}
 T {i1n: one unit of CH} -300 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1620 0 0 {name=CHn1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1590 0 0 {name=l286 lab=i1n}
@@ -519,21 +489,6 @@ C {lab_pin.sym} 2640 1650 0 0 {name=l331 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2760 1620 0 0 {name=CHn24 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2760 1590 0 0 {name=l332 lab=i1n}
 C {lab_pin.sym} 2760 1650 0 0 {name=l333 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2880 1620 0 0 {name=CHn25 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2880 1590 0 0 {name=l334 lab=i1n}
-C {lab_pin.sym} 2880 1650 0 0 {name=l335 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3000 1620 0 0 {name=CHn26 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3000 1590 0 0 {name=l336 lab=i1n}
-C {lab_pin.sym} 3000 1650 0 0 {name=l337 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3120 1620 0 0 {name=CHn27 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3120 1590 0 0 {name=l338 lab=i1n}
-C {lab_pin.sym} 3120 1650 0 0 {name=l339 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3240 1620 0 0 {name=CHn28 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3240 1590 0 0 {name=l340 lab=i1n}
-C {lab_pin.sym} 3240 1650 0 0 {name=l341 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3360 1620 0 0 {name=CHn29 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3360 1590 0 0 {name=l342 lab=i1n}
-C {lab_pin.sym} 3360 1650 0 0 {name=l343 lab=vss}
 T {q1n: one unit of CH} -300 1770 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1780 0 0 {name=CHqn1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1750 0 0 {name=l346 lab=q1n}
@@ -607,22 +562,7 @@ C {lab_pin.sym} 2640 1810 0 0 {name=l391 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2760 1780 0 0 {name=CHqn24 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2760 1750 0 0 {name=l392 lab=q1n}
 C {lab_pin.sym} 2760 1810 0 0 {name=l393 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2880 1780 0 0 {name=CHqn25 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2880 1750 0 0 {name=l394 lab=q1n}
-C {lab_pin.sym} 2880 1810 0 0 {name=l395 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3000 1780 0 0 {name=CHqn26 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3000 1750 0 0 {name=l396 lab=q1n}
-C {lab_pin.sym} 3000 1810 0 0 {name=l397 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3120 1780 0 0 {name=CHqn27 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3120 1750 0 0 {name=l398 lab=q1n}
-C {lab_pin.sym} 3120 1810 0 0 {name=l399 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3240 1780 0 0 {name=CHqn28 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3240 1750 0 0 {name=l400 lab=q1n}
-C {lab_pin.sym} 3240 1810 0 0 {name=l401 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3360 1780 0 0 {name=CHqn29 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3360 1750 0 0 {name=l402 lab=q1n}
-C {lab_pin.sym} 3360 1810 0 0 {name=l403 lab=vss}
-T {rotating capacitors CR, 14 units each, 14:29 because the gm_if input and the RF node add to CH1 and lower the centre. The top plate (PLUS) rotates and the bottom plate stays on vss, so the larger} 0 1930 0 0 0.3 0.3 {}
+T {rotating capacitors CR, 12 units each. 12:24 with the 160 fF gm_if input on CH1 gives 0.46, which sets the chain centre, and the small CR1 gives stage 1 its gain. The top plate (PLUS) rotates and the bottom plate stays on vss, so the larger} 0 1930 0 0 0.3 0.3 {}
 T {bottom-plate parasitic is shorted and never carries charge from one branch to the next} 0 1960 0 0 0.3 0.3 {}
 T {cra: one unit of CR} -300 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2040 0 0 {name=CRa1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
@@ -661,12 +601,6 @@ C {lab_pin.sym} 1200 2070 0 0 {name=l427 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1320 2040 0 0 {name=CRa12 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1320 2010 0 0 {name=l428 lab=cra}
 C {lab_pin.sym} 1320 2070 0 0 {name=l429 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1440 2040 0 0 {name=CRa13 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1440 2010 0 0 {name=l430 lab=cra}
-C {lab_pin.sym} 1440 2070 0 0 {name=l431 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 2040 0 0 {name=CRa14 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 2010 0 0 {name=l430u lab=cra}
-C {lab_pin.sym} 1560 2070 0 0 {name=l431u lab=vss}
 T {crb: one unit of CR} -300 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CRb1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2170 0 0 {name=l432 lab=crb}
@@ -704,12 +638,6 @@ C {lab_pin.sym} 1200 2230 0 0 {name=l453 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1320 2200 0 0 {name=CRb12 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1320 2170 0 0 {name=l454 lab=crb}
 C {lab_pin.sym} 1320 2230 0 0 {name=l455 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1440 2200 0 0 {name=CRb13 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1440 2170 0 0 {name=l456 lab=crb}
-C {lab_pin.sym} 1440 2230 0 0 {name=l457 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 2200 0 0 {name=CRb14 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 2170 0 0 {name=l456u lab=crb}
-C {lab_pin.sym} 1560 2230 0 0 {name=l457u lab=vss}
 T {crc: one unit of CR} -300 2350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2360 0 0 {name=CRc1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2330 0 0 {name=l458 lab=crc}
@@ -747,12 +675,6 @@ C {lab_pin.sym} 1200 2390 0 0 {name=l479 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1320 2360 0 0 {name=CRc12 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1320 2330 0 0 {name=l480 lab=crc}
 C {lab_pin.sym} 1320 2390 0 0 {name=l481 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1440 2360 0 0 {name=CRc13 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1440 2330 0 0 {name=l482 lab=crc}
-C {lab_pin.sym} 1440 2390 0 0 {name=l483 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 2360 0 0 {name=CRc14 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 2330 0 0 {name=l482u lab=crc}
-C {lab_pin.sym} 1560 2390 0 0 {name=l483u lab=vss}
 T {crd: one unit of CR} -300 2510 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2520 0 0 {name=CRd1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2490 0 0 {name=l484 lab=crd}
@@ -790,9 +712,3 @@ C {lab_pin.sym} 1200 2550 0 0 {name=l505 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1320 2520 0 0 {name=CRd12 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1320 2490 0 0 {name=l506 lab=crd}
 C {lab_pin.sym} 1320 2550 0 0 {name=l507 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1440 2520 0 0 {name=CRd13 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1440 2490 0 0 {name=l508 lab=crd}
-C {lab_pin.sym} 1440 2550 0 0 {name=l509 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 2520 0 0 {name=CRd14 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 2490 0 0 {name=l508u lab=crd}
-C {lab_pin.sym} 1560 2550 0 0 {name=l509u lab=vss}

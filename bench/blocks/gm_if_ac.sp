@@ -50,5 +50,7 @@ ac lin 1 27.12e6 27.12e6
 let gm_if_rout_kohm = 1 / real(-i(vout)) / 1e3
 let gm_if_lambda = 2.3046e-9 / (gm_if_rout_kohm * 1e3 * 1.5e-12)
 print gm_if_rout_kohm gm_if_lambda
+* ngspice time of the run, read by measure/cputime.py
+rusage totalcputime
 .endc
 .end

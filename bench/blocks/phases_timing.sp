@@ -209,5 +209,7 @@ echo "clk_seq_mhz = $&clk_seq_mhz"
 echo "smp_to_r_ps = $&smp_to_r_ps"
 echo "phases_mw = $&phases_mw"
 quit
+* ngspice time of the run, read by measure/cputime.py
+rusage totalcputime
 .endc
 .end

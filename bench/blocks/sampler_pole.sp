@@ -61,5 +61,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata pole.dat zi zq smp
 quit
+* ngspice time of the run, read by measure/cputime.py
+rusage totalcputime
 .endc
 .end

@@ -39,6 +39,11 @@ Runs at tt, measured with `.options acct`:
 | one strip, trapezoidal, KLU, 60 ns        | 390 MOS          | 57 s      |
 | one strip, reltol 2e-3, 60 ns             | 390 MOS          | 62 s      |
 
+The whole chain run of 660 ns, as the deck stands, took 1395 s at tt, 1208 s at ss_cold, 1088 s at ss_hot
+and 1520 s at ff_hot (ngspice's elapsed time from `rusage totalcputime`, 2026-12-20, eight runs sharing
+the eight cores), so it stays about three times over the 8 CPU-min of the plan. Its miss stands in
+signoff/pending.
+
 XSPICE devices set trtol to 1, and the phases block switches at 1.7 GHz, so the
 step stays near 8 ps while the strip runs, under the 20 ps limit. Matrix load
 takes 80% of the time, so the cost follows the MOS count, of which phases holds
@@ -54,3 +59,18 @@ that followed it. With the d_cosim output delay at 100 ps (about a kit
 flip-flop's clock to output) in place of 1 ps, the same 60 ns run at ss_hot
 raised pwr at 26 ns and vdds to 1.079 V. The chain's edge-count check fails the
 bench if an event is lost again.
+
+## 5. No ngspice time in the logs
+
+The first CI run ended with `measure/cputime.py` failing on the chain at ff_hot, because no log held
+ngspice's time. Every deck runs its analyses from a control block, and ngspice in batch mode then prints
+no totals. Each control block now ends with `rusage totalcputime`, which prints the line that cputime.py
+reads, and the noise command's own deck does the same.
+
+## 6. Sleep figures that depended on each other
+
+In the same CI run the sleep deck at ff_hot printed no idd_cold_ua or idd_wake_ua, and so no idd_ua. They
+were .meas param cards built on other .meas results, and signoff found none of them in that run's output.
+The currents are now measured with `meas tran` in the control block after the transient, and the figures are
+combined with `let`. The deck then printed idd_ua = 9.63 uA and an always-on current of 0.96 uA at ff_hot
+(`signoff sim`, 2026-12-19).

@@ -43,7 +43,7 @@ table gives the time after hold falls at which each gate net crosses half the su
 | holdn | 1.9 ns | 1.8 ns | 2.3 ns | 2.3 ns |
 | laten | 19 ns | 22 ns | 19 ns | 15 ns |
 
-The frontend_wake deck is not declared in signoff/strip.toml yet. Its figures in this document come from
+The frontend_wake figures in this document come from
 signoff sim runs of the deck at each corner, and the first-cut figures from direct ngspice runs of the same
 deck with the first-cut netlists. The table gives the time after hold falls at which all four outputs stay
 within 10 mV of their values at 2 us, and the largest step of an output after hold falls.

@@ -45,7 +45,7 @@ table gives the time after hold falls at which each gate net crosses half the su
 | holdn | 1.6 ns | 1.6 ns | 1.9 ns | 2.0 ns |
 | laten | 34 ns | 41 ns | 34 ns | 25 ns |
 
-The frontend_wake deck is not declared in signoff/strip.toml yet. Its figures in this document come from
+The frontend_wake figures in this document come from
 signoff sim runs of the deck at each corner. The table gives the time after hold falls at which the output
 node oi stays within 10 mV of its value at 2 us, and the largest step of oi after hold falls.
 
