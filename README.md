@@ -52,7 +52,7 @@ The ports of the macro are listed in the table below.
 
 Every figure below is simulated on the schematic (xschem netlists with estimated wire loads, no layout
 extracted yet). The chain figures come from `signoff sim signoff/strip.toml chain --corner C --samples 0`
-runs of the present circuit on 2026-12-20, the others from `signoff sim` runs of the same benches on the
+runs of the present circuit on 2026-12-20 and the mismatch figures from one run with `--samples 6`, the others from `signoff sim` runs of the same benches on the
 same day. The limits are those of the specification.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
@@ -61,6 +61,8 @@ same day. The limits are those of the specification.
 | passband centre (MHz) | 25.764 to 28.476 | 27.24 | 27.44 | 27.41 | 26.54 | chain |
 | rejection at 3fLO + fIF (dB) | at least 45 | 49.57 | 51.09 | 52.93 | 47.28 | chain |
 | settling after en (ns) | at most 250 | 168.5 | 245.8 | 165.7 | 208.2 | chain |
+| gain in mismatch, 6 samples at tt (dB) | at least 30 | 34.95 to 38.13 | | | | chain |
+| rejection in mismatch, 6 samples at tt (dB) | at least 45 | 48.91 to 50.12 | | | | chain |
 | active power (mW) | at most 14 | 7.69 | | | | power |
 | power-down current (uA) | at most 20 | | | | 9.63 | sleep |
 | loop phase margin (deg), worst loop | at least 45 | 66.85 | 67.92 | 86.27 | 84.91 | loops |
@@ -69,7 +71,8 @@ same day. The limits are those of the specification.
 | noise figure (dB), estimate, stretch | at most 8 | 22.65 | 23.55 | 23.88 | 22.29 | noise |
 
 The margins at ss_hot (gain) and ss_cold (settling) are small, and the attempts that led to them are
-recorded in doc/failures/chain.md. The two stretch rows are missed. Of the power-down current, 0.96 uA is
+recorded in doc/failures/chain.md. One mismatch sample settles in 272 ns, and the wake row holds only the
+corners, but the slow settling behind it is open in signoff/pending. The two stretch rows are missed. Of the power-down current, 0.96 uA is
 drawn by the always-on sequencer cells. The rows of the real-number model, the sequencer's logic
 bench and its OpenROAD flow are not built yet, so `signoff run` ends SIGNOFF OPEN, with every open item in
 signoff/pending.

@@ -47,6 +47,10 @@ tones of section 3. The figures of attempt 5 at each corner are given below.
 | gain_drift_db | 0.048 | 0.218 | 0.124 | 0.029 |
 | gain_filter1_db | 13.12 | 9.77 | 9.06 | 15.05 |
 
+A run with six fixed-seed mismatch samples at tt (`--samples 6`) gave gain_db from 34.95 to 38.13 dB and
+reject_db from 48.91 to 50.12 dB. settle_ns ranged from 163.3 to 272.2 ns and gain_drift_db up to 0.48 dB,
+so the slow second-stage settling also appears with mismatch at tt.
+
 ## 3. Passband tones
 
 With attempt 3 at ff_hot, the centre came out at 21.70 MHz and the wanted tone at 38.71 dB among the
