@@ -40,7 +40,7 @@ def main():
     except MeasureError as error:
         print(f"error: cputime.py: {error}", file=sys.stderr)
         return 1
-    width = max(len(configuration) for configuration, _ in times) + 2
+    width = max(len("configuration"), *(len(configuration) for configuration, _ in times)) + 2
     print(f"{'configuration':<{width}}{'bench':<16}{'runs':>6}{'total s':>10}{'longest s':>11}")
     for (configuration, bench), seconds in sorted(times.items()):
         print(f"{configuration:<{width}}{bench:<16}{len(seconds):>6}{sum(seconds):>10.0f}{max(seconds):>11.0f}")
