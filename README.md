@@ -51,11 +51,11 @@ The ports of the macro are listed in the table below.
 ## 2. Results
 
 Every figure below is simulated on the schematic (xschem netlists with estimated wire loads, no layout
-extracted yet). The chain figures come from `signoff sim signoff/strip.toml chain --corner C --samples 0`
-runs of the present circuit on 2026-12-20 and the mismatch figures from one run with `--samples 6`, the others from `signoff sim` runs of the same benches on the
-same day. `.ci/run` on a clean clone of commit e2d3a6d (2026-12-20, 2910 s) gave the same chain,
-power, sleep, loops, startup, two-tone and noise figures and ended SIGNOFF OPEN. The limits are those of
-the specification.
+extracted yet). The chain figures come from `signoff sim signoff/strip.toml chain --corner C --samples
+0` runs of the present circuit on 2026-12-20 and the mismatch figures from one run with `--samples 6`,
+the others from `signoff sim` runs of the same benches on the same day. `.ci/run` on a clean clone of
+commit e2d3a6d (2026-12-20, 2910 s) gave the same chain, power, sleep, loops, startup, two-tone and
+noise figures and ended SIGNOFF OPEN. The limits are those of the specification.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |-----|-------|----|---------|--------|--------|-------|
