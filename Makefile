@@ -16,7 +16,7 @@ CORNERS      := tt ss_cold ss_hot ff_hot
 LEAVES       := bias lnta phases sampler gm_if csbpf header
 NETLISTS     := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl chain test unit logic-test signoff blocks iip3 clean
+.PHONY: all netlists rtl chain test unit logic-test signoff blocks clean
 
 all: netlists rtl chain
 

@@ -29,25 +29,25 @@ C {lab_pin.sym} 20 -730 0 0 {name=l16 lab=rf}
 C {lab_pin.sym} -20 -700 0 1 {name=l17 lab=p1}
 C {lab_pin.sym} 20 -670 0 0 {name=l18 lab=i1p}
 C {lab_pin.sym} 20 -700 0 0 {name=l19 lab=vss}
-T {6u in two fingers: 107 ohm at tt and 162 ohm at ss_hot, rf on the shared drain keeps the switches at 27 fF of the RF node, 1.5% of CH1} 40 -710 0 0 0.15 0.15 {}
+T {6u in two fingers: 107 ohm at tt and 162 ohm at ss_hot, rf on the shared drain keeps the RF node at 27 fF, 1.5% of CH1} 40 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -700 0 0 {name=MX2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -730 0 0 {name=l20 lab=rf}
 C {lab_pin.sym} 280 -700 0 1 {name=l21 lab=p2}
 C {lab_pin.sym} 320 -670 0 0 {name=l22 lab=q1n}
 C {lab_pin.sym} 320 -700 0 0 {name=l23 lab=vss}
-T {6u in two fingers: 107 ohm at tt and 162 ohm at ss_hot, rf on the shared drain keeps the switches at 27 fF of the RF node, 1.5% of CH1} 340 -710 0 0 0.15 0.15 {}
+T {6u in two fingers: 107 ohm at tt and 162 ohm at ss_hot, rf on the shared drain keeps the RF node at 27 fF, 1.5% of CH1} 340 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -700 0 0 {name=MX3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -730 0 0 {name=l24 lab=rf}
 C {lab_pin.sym} 580 -700 0 1 {name=l25 lab=p3}
 C {lab_pin.sym} 620 -670 0 0 {name=l26 lab=i1n}
 C {lab_pin.sym} 620 -700 0 0 {name=l27 lab=vss}
-T {6u in two fingers: 107 ohm at tt and 162 ohm at ss_hot, rf on the shared drain keeps the switches at 27 fF of the RF node, 1.5% of CH1} 640 -710 0 0 0.15 0.15 {}
+T {6u in two fingers: 107 ohm at tt and 162 ohm at ss_hot, rf on the shared drain keeps the RF node at 27 fF, 1.5% of CH1} 640 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -700 0 0 {name=MX4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -730 0 0 {name=l28 lab=rf}
 C {lab_pin.sym} 880 -700 0 1 {name=l29 lab=p4}
 C {lab_pin.sym} 920 -670 0 0 {name=l30 lab=q1p}
 C {lab_pin.sym} 920 -700 0 0 {name=l31 lab=vss}
-T {6u in two fingers: 107 ohm at tt and 162 ohm at ss_hot, rf on the shared drain keeps the switches at 27 fF of the RF node, 1.5% of CH1} 940 -710 0 0 0.15 0.15 {}
+T {6u in two fingers: 107 ohm at tt and 162 ohm at ss_hot, rf on the shared drain keeps the RF node at 27 fF, 1.5% of CH1} 940 -710 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -700 0 0 {name=MHrf l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -730 0 0 {name=l32 lab=rf}
 C {lab_pin.sym} 1180 -700 0 1 {name=l33 lab=hold}

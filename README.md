@@ -91,9 +91,10 @@ make test     # the project's own tests, then signoff run on every configuration
 `make blocks` runs the block benches at the four corners. The project needs ngspice 45, xschem,
 Icarus Verilog, Yosys, Python 3 with NumPy, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the
 sign-off command of this workplace, which runs the benches at every corner and judges each figure
-against signoff/strip.limits.toml. The last line of `signoff run` is its verdict, and only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its
-reason.
+against signoff/strip.limits.toml. The last line of `signoff run` is its verdict.
+
+Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
+signoff/pending with its reason.
 
 ## 4. Files
 
