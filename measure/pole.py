@@ -26,6 +26,8 @@ def folder():
 
 def load_area(deck):
     """cap_cmim area of the ADC load on one CH2 node of the bench, in um2."""
+    if not Path(deck).is_file():
+        raise MeasureError(f"{deck}: no bench deck to read the ADC load from")
     found = re.findall(r"(?im)^xadc\S*\s+\S+\s+0\s+cap_cmim\s+w=([\d.e+-]+)u\s+l=([\d.e+-]+)u", Path(deck).read_text(errors="replace"))
     if len(found) != 4:
         raise MeasureError(f"{deck}: {len(found)} ADC load capacitors (xadc) found, not 4")
