@@ -84,6 +84,8 @@ let r4 = v(xstrip.xcore.r4)
 let zi1 = v(xstrip.xcore.i1p) - v(xstrip.xcore.i1n)
 let zq1 = v(xstrip.xcore.q1p) - v(xstrip.xcore.q1n)
 wrdata chain.dat en clk_seq run ready vdds smp zi zq r1 r2 r3 r4 zi1 zq1
-* ngspice time of the run, read by measure/cputime.py
+* ngspice time and counts of the run, read by measure/cputime.py
 rusage totalcputime
+rusage tranpoints
+rusage traniter
 .endc

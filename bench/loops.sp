@@ -109,7 +109,9 @@ foreach loop bias_ref lnta_rsil_50 lnta_rsil_open lnta_preamp_dc lnta_output_dc 
   wrdata loop_{$loop}.dat t
   alter ii_$loop acmag=0
 end
-* ngspice time of the run, read by measure/cputime.py
+* ngspice time and counts of the run, read by measure/cputime.py
 rusage totalcputime
+rusage tranpoints
+rusage traniter
 .endc
 .end

@@ -45,6 +45,8 @@ meas tran clock_w avg clock from=302.5n to=450n
 let active_mw = (supply_w + clock_w) * 1e3
 let clock_mw = clock_w * 1e3
 print active_mw clock_mw
-* ngspice time of the run, read by measure/cputime.py
+* ngspice time and counts of the run, read by measure/cputime.py
 rusage totalcputime
+rusage tranpoints
+rusage traniter
 .endc

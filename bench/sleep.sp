@@ -69,6 +69,8 @@ if idd_wake_ua > idd_cold_ua
   let idd_ua = idd_wake_ua
 end
 print idd_ua idd_cold_ua idd_wake_ua idd_half_ua idd_on_cold_ua idd_on_wake_ua
-* ngspice time of the run, read by measure/cputime.py
+* ngspice time and counts of the run, read by measure/cputime.py
 rusage totalcputime
+rusage tranpoints
+rusage traniter
 .endc

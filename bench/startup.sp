@@ -83,7 +83,9 @@ let ibias = i(vbias)
 let ilnta = i(vlnta)
 let igm = i(vgm)
 wrdata startup_10us.dat ibias ilnta igm
-* ngspice time of the run, read by measure/cputime.py
+* ngspice time and counts of the run, read by measure/cputime.py
 rusage totalcputime
+rusage tranpoints
+rusage traniter
 .endc
 .end

@@ -62,6 +62,8 @@ let smp = v(if_clk)
 let zi = v(if_ip) - v(if_in)
 let zq = v(if_qp) - v(if_qn)
 wrdata twotone.dat smp zi zq
-* ngspice time of the run, read by measure/cputime.py
+* ngspice time and counts of the run, read by measure/cputime.py
 rusage totalcputime
+rusage tranpoints
+rusage traniter
 .endc

@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------------------
-# cputime.py               ngspice time of each bench from signoff's logs
+# cputime.py               ngspice time and counts of each bench
 # ------------------------------------------------------------------------------
-# Each deck ends its control block with "rusage totalcputime", which ngspice 45
-# prints as "Total elapsed time (seconds) = ...": the time since ngspice started.
-# Each run is one thread, so it stands for the run's CPU time while the cores
-# are not oversubscribed.
+# Each deck ends its control block with "rusage totalcputime", "rusage
+# tranpoints" and "rusage traniter". ngspice 45 prints the first as "Total
+# elapsed time (seconds) = ...", the wall time since ngspice started, which
+# grows when runs share cores. The time points and Newton iterations of the
+# transients do not depend on the load, so they are printed beside it.
 
 import re
 import sys
@@ -14,10 +15,24 @@ from pathlib import Path
 from table import MeasureError
 
 ELAPSED = re.compile(r"Total elapsed time \(seconds\) = +([\d.]+)")
+POINTS = re.compile(r"Transient timepoints = +(\d+)")
+ITERATIONS = re.compile(r"Transient iterations = +(\d+)")
+
+
+def log_counts(path):
+    """(seconds, points, iterations) summed over the ngspice runs that one log holds."""
+    text = path.read_text(errors="replace")
+    seconds = [float(value) for value in ELAPSED.findall(text)]
+    points = [int(value) for value in POINTS.findall(text)]
+    iterations = [int(value) for value in ITERATIONS.findall(text)]
+    if not (len(seconds) == len(points) == len(iterations)):
+        raise MeasureError(f"{path}: {len(seconds)} elapsed times, {len(points)} point counts and "
+                           f"{len(iterations)} iteration counts")
+    return sum(seconds), sum(points), sum(iterations), len(seconds)
 
 
 def bench_times(root):
-    """{(configuration, bench): [seconds of each run]} from build/signoff/CONFIG/spec/BENCH/POINT/*.log."""
+    """{(configuration, bench): [(seconds, points, iterations) of each run]} from signoff's run folders."""
     root = Path(root)
     if not root.is_dir():
         raise MeasureError(f"{root}: no signoff output to read")
@@ -25,10 +40,10 @@ def bench_times(root):
     for point in sorted(root.glob("*/spec/*/*")):
         if not point.is_dir():
             continue
-        seconds = [float(match) for log in sorted(point.glob("*.log")) for match in ELAPSED.findall(log.read_text(errors="replace"))]
-        if not seconds:
+        counts = [log_counts(log) for log in sorted(point.glob("*.log"))]
+        if not any(runs for *_, runs in counts):
             raise MeasureError(f"{point}: no ngspice log with its elapsed time")
-        times[(point.parts[-4], point.parts[-2])].append(sum(seconds))
+        times[(point.parts[-4], point.parts[-2])].append(tuple(sum(column) for column in list(zip(*counts))[:3]))
     if not times:
         raise MeasureError(f"{root}: no bench runs")
     return times
@@ -41,11 +56,16 @@ def main():
         print(f"error: cputime.py: {error}", file=sys.stderr)
         return 1
     width = max(len("configuration"), *(len(configuration) for configuration, _ in times)) + 2
-    print(f"{'configuration':<{width}}{'bench':<16}{'runs':>6}{'total s':>10}{'longest s':>11}")
-    for (configuration, bench), seconds in sorted(times.items()):
-        print(f"{configuration:<{width}}{bench:<16}{len(seconds):>6}{sum(seconds):>10.0f}{max(seconds):>11.0f}")
-    total = sum(sum(seconds) for seconds in times.values())
-    print(f"{'all':<{width + 16}}{sum(map(len, times.values())):>6}{total:>10.0f}")
+    print(f"{'configuration':<{width}}{'bench':<16}{'runs':>6}{'total s':>10}{'longest s':>11}"
+          f"{'points':>10}{'iterations':>12}")
+    for (configuration, bench), runs in sorted(times.items()):
+        seconds, points, iterations = zip(*runs)
+        print(f"{configuration:<{width}}{bench:<16}{len(runs):>6}{sum(seconds):>10.0f}{max(seconds):>11.0f}"
+              f"{sum(points):>10}{sum(iterations):>12}")
+    runs = [run for bench_runs in times.values() for run in bench_runs]
+    seconds, points, iterations = (sum(column) for column in zip(*runs))
+    print(f"{'all':<{width + 16}}{len(runs):>6}{seconds:>10.0f}{'':>11}{points:>10}{iterations:>12}")
+    print(f"ngspice time of all benches: {seconds / 60:.1f} min")
     return 0
 
 

@@ -57,8 +57,10 @@ print lnta_gm
 ac lin 1 {fif} {fif}
 let gm_if_gm = mag(i(vsense_n) - i(vsense_p))
 print gm_if_gm
-* ngspice time of the run, read by measure/cputime.py
+* ngspice time and counts of the run, read by measure/cputime.py
 rusage totalcputime
+rusage tranpoints
+rusage traniter
 .endc
 .end
 """

@@ -10,9 +10,10 @@ from cputime import bench_times
 from table import MeasureError
 
 
-def log(folder, name, *seconds):
+def log(folder, name, *seconds, points=100, iterations=300):
     folder.mkdir(parents=True, exist_ok=True)
-    text = "".join(f"Total analysis time (seconds) = 1\n\nTotal elapsed time (seconds) = {value} \n" for value in seconds)
+    text = "".join(f"Total analysis time (seconds) = 1\n\nTotal elapsed time (seconds) = {value} \n"
+                   f"Transient timepoints = {points}\nTransient iterations = {iterations}\n" for value in seconds)
     (folder / name).write_text("No. of Data Rows : 10\n" + text)
 
 
@@ -25,8 +26,23 @@ class CputimeTest(unittest.TestCase):
         log(root / "strip/spec/noise/tt", "command.log", 2)
         log(root / "strip/spec/noise/tt", "noise.log", 3, 4)
         times = bench_times(root)
-        self.assertEqual(sorted(times[("strip", "chain")]), [300.5, 450.25])
-        self.assertEqual(times[("strip", "noise")], [9.0])
+        self.assertEqual(sorted(times[("strip", "chain")]), [(300.5, 100, 300), (450.25, 100, 300)])
+        self.assertEqual(times[("strip", "noise")], [(9.0, 300, 900)])
+
+    def test_counts_follow_their_run(self):
+        root = Path(tempfile.mkdtemp())
+        log(root / "strip/spec/chain/tt", "run.log", 10, points=59251, iterations=180000)
+        log(root / "strip/spec/loops/tt", "run.log", 2, points=0, iterations=0)
+        times = bench_times(root)
+        self.assertEqual(times[("strip", "chain")], [(10.0, 59251, 180000)])
+        self.assertEqual(times[("strip", "loops")], [(2.0, 0, 0)])
+
+    def test_log_without_counts_fails(self):
+        root = Path(tempfile.mkdtemp())
+        (root / "strip/spec/chain/tt").mkdir(parents=True)
+        (root / "strip/spec/chain/tt/run.log").write_text("Total elapsed time (seconds) = 12.5 \n")
+        with self.assertRaisesRegex(MeasureError, "point counts"):
+            bench_times(root)
 
     def test_run_without_time_fails(self):
         root = Path(tempfile.mkdtemp())

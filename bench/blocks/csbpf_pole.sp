@@ -70,8 +70,10 @@ let smp = v(smp)
 set wr_singlescale
 set wr_vecnames
 wrdata pole.dat zi zq smp
-quit
-* ngspice time of the run, read by measure/cputime.py
+* ngspice time and counts of the run, read by measure/cputime.py
 rusage totalcputime
+rusage tranpoints
+rusage traniter
+quit
 .endc
 .end

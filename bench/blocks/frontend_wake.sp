@@ -97,7 +97,9 @@ end
 
 let frontend_settle_ns = max(lnta_settle_ns, gm_if_settle_ns)
 print frontend_settle_ns lnta_settle_ns gm_if_settle_ns lnta_out_step_mv gm_if_out_step_mv
-* ngspice time of the run, read by measure/cputime.py
+* ngspice time and counts of the run, read by measure/cputime.py
 rusage totalcputime
+rusage tranpoints
+rusage traniter
 .endc
 .end

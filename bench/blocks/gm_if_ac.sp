@@ -50,7 +50,9 @@ ac lin 1 27.12e6 27.12e6
 let gm_if_rout_kohm = 1 / real(-i(vout)) / 1e3
 let gm_if_lambda = 2.3046e-9 / (gm_if_rout_kohm * 1e3 * 1.5e-12)
 print gm_if_rout_kohm gm_if_lambda
-* ngspice time of the run, read by measure/cputime.py
+* ngspice time and counts of the run, read by measure/cputime.py
 rusage totalcputime
+rusage tranpoints
+rusage traniter
 .endc
 .end

@@ -82,8 +82,10 @@ let header_wake_ns     = (settled - pwr_rise) * 1e9
 let header_off_ua      = -ioff * 1e6
 let header_inrush_ma   = -iwake * 1e3
 print header_drop_mv header_wake_ns header_off_ua header_inrush_ma
-* ngspice time of the run, read by measure/cputime.py
+* ngspice time and counts of the run, read by measure/cputime.py
 rusage totalcputime
+rusage tranpoints
+rusage traniter
 .endc
 
 .end

@@ -54,7 +54,9 @@ ac lin 1 461.04e6 461.04e6
 let lnta_rout_kohm = 1 / real(-i(vout)) / 1e3
 let lnta_cout_ff = imag(-i(vout)) / (2 * pi * 461.04e6) * 1e15
 print lnta_rout_kohm lnta_cout_ff
-* ngspice time of the run, read by measure/cputime.py
+* ngspice time and counts of the run, read by measure/cputime.py
 rusage totalcputime
+rusage tranpoints
+rusage traniter
 .endc
 .end

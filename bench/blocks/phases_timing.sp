@@ -208,8 +208,10 @@ echo "phases_rise_ps = $&phases_rise_ps"
 echo "clk_seq_mhz = $&clk_seq_mhz"
 echo "smp_to_r_ps = $&smp_to_r_ps"
 echo "phases_mw = $&phases_mw"
-quit
-* ngspice time of the run, read by measure/cputime.py
+* ngspice time and counts of the run, read by measure/cputime.py
 rusage totalcputime
+rusage tranpoints
+rusage traniter
+quit
 .endc
 .end
