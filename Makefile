@@ -16,9 +16,9 @@ CORNERS      := tt ss_cold ss_hot ff_hot
 LEAVES       := bias lnta phases sampler gm_if csbpf header
 NETLISTS     := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl chain test unit logic-test signoff blocks clean
+.PHONY: all netlists rtl layout chain test unit logic-test signoff blocks clean
 
-all: netlists rtl chain
+all: netlists rtl layout chain
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -32,6 +32,22 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(abspath $(@D)) -N $(@F) $< > $(@D)/$*.xschem.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $(@D)/$*.xschem.log)"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/sampler.gds
+
+build/layout/sampler.gds: layout/sampler.tcl
+	@mkdir -p $(@D) && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/sampler.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (see $(@D)/sampler.log)"; exit 1; }
+
+doc/sampler_layout.png: build/layout/sampler.gds layout/plot.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/plot.py
 
 # ------------------------------------------------------------------------------
 # Sequencer
@@ -77,9 +93,9 @@ blocks: netlists
 unit:
 	$(PYTHON) -m unittest discover -s measure -p 'test_*.py'
 
-test: netlists rtl unit logic-test signoff
+test: netlists rtl layout unit logic-test signoff
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || exit 1; done

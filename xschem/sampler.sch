@@ -54,10 +54,6 @@ C {lab_pin.sym} 1180 -700 0 1 {name=l33 lab=hold}
 C {lab_pin.sym} 1220 -670 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 1220 -700 0 0 {name=l35 lab=vss}
 T {1u: resets its node within the hold time, little leakage when off} 1240 -710 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 -700 0 0 {name=Cwrf model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1500 -730 0 0 {name=l36 lab=rf}
-C {lab_pin.sym} 1500 -670 0 0 {name=l37 lab=vss}
-T {estimated wire load, the four switches sit together} 1540 -710 0 0 0.15 0.15 {}
 T {rotation switches: during r1 cra sits on the I+ node, and each r step moves every CR one branch on (I+, Q+, I-, Q-)} 0 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MRa1 l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l38 lab=cra}
@@ -204,71 +200,6 @@ C {lab_pin.sym} 2080 300 0 1 {name=l131 lab=hold}
 C {lab_pin.sym} 2120 330 0 0 {name=l132 lab=vss}
 C {lab_pin.sym} 2120 300 0 0 {name=l133 lab=vss}
 T {1u: resets its node within the hold time, little leakage when off} 2140 290 0 0 0.15 0.15 {}
-T {estimated wire loads} 0 620 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 700 0 0 {name=Cwi1p model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 0 670 0 0 {name=l134 lab=i1p}
-C {lab_pin.sym} 0 730 0 0 {name=l135 lab=vss}
-T {estimated wire load} 40 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 250 700 0 0 {name=Cwq1p model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 250 670 0 0 {name=l136 lab=q1p}
-C {lab_pin.sym} 250 730 0 0 {name=l137 lab=vss}
-T {estimated wire load} 290 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 500 700 0 0 {name=Cwi1n model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 500 670 0 0 {name=l138 lab=i1n}
-C {lab_pin.sym} 500 730 0 0 {name=l139 lab=vss}
-T {estimated wire load} 540 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 750 700 0 0 {name=Cwq1n model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 750 670 0 0 {name=l140 lab=q1n}
-C {lab_pin.sym} 750 730 0 0 {name=l141 lab=vss}
-T {estimated wire load} 790 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 700 0 0 {name=Cwcra model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1000 670 0 0 {name=l142 lab=cra}
-C {lab_pin.sym} 1000 730 0 0 {name=l143 lab=vss}
-T {estimated wire load} 1040 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1250 700 0 0 {name=Cwcrb model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1250 670 0 0 {name=l144 lab=crb}
-C {lab_pin.sym} 1250 730 0 0 {name=l145 lab=vss}
-T {estimated wire load} 1290 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 700 0 0 {name=Cwcrc model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1500 670 0 0 {name=l146 lab=crc}
-C {lab_pin.sym} 1500 730 0 0 {name=l147 lab=vss}
-T {estimated wire load} 1540 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1750 700 0 0 {name=Cwcrd model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1750 670 0 0 {name=l148 lab=crd}
-C {lab_pin.sym} 1750 730 0 0 {name=l149 lab=vss}
-T {estimated wire load} 1790 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=Cwr1 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 0 870 0 0 {name=l150 lab=r1}
-C {lab_pin.sym} 0 930 0 0 {name=l151 lab=vss}
-T {estimated wire load} 40 890 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 250 900 0 0 {name=Cwr2 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 250 870 0 0 {name=l152 lab=r2}
-C {lab_pin.sym} 250 930 0 0 {name=l153 lab=vss}
-T {estimated wire load} 290 890 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 500 900 0 0 {name=Cwr3 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 500 870 0 0 {name=l154 lab=r3}
-C {lab_pin.sym} 500 930 0 0 {name=l155 lab=vss}
-T {estimated wire load} 540 890 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 750 900 0 0 {name=Cwr4 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 750 870 0 0 {name=l156 lab=r4}
-C {lab_pin.sym} 750 930 0 0 {name=l157 lab=vss}
-T {estimated wire load} 790 890 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 900 0 0 {name=Cwp1 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1000 870 0 0 {name=l158 lab=p1}
-C {lab_pin.sym} 1000 930 0 0 {name=l159 lab=vss}
-T {estimated wire load} 1040 890 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1250 900 0 0 {name=Cwp2 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1250 870 0 0 {name=l160 lab=p2}
-C {lab_pin.sym} 1250 930 0 0 {name=l161 lab=vss}
-T {estimated wire load} 1290 890 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 900 0 0 {name=Cwp3 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1500 870 0 0 {name=l162 lab=p3}
-C {lab_pin.sym} 1500 930 0 0 {name=l163 lab=vss}
-T {estimated wire load} 1540 890 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1750 900 0 0 {name=Cwp4 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1750 870 0 0 {name=l164 lab=p4}
-C {lab_pin.sym} 1750 930 0 0 {name=l165 lab=vss}
-T {estimated wire load} 1790 890 0 0 0.15 0.15 {}
 T {history capacitors CH, 24 units of 7u x 7u per branch, each unit its own instance, bottom plate (MINUS) on vss} 0 1220 0 0 0.3 0.3 {}
 T {i1p: one unit of CH} -300 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CHp1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}

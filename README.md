@@ -88,10 +88,11 @@ make          # every netlist, the sequencer views, and the chain bench at tt
 make test     # the project's own tests, then signoff run on every configuration
 ```
 
-`make blocks` runs the block benches at the four corners. The project needs ngspice 45, xschem,
-Icarus Verilog, Yosys, Python 3 with NumPy, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the
-sign-off command of this workplace, which runs the benches at every corner and judges each figure
-against signoff/strip.limits.toml. The last line of `signoff run` is its verdict.
+`make layout` draws the sampler into build/layout/sampler.gds, and `make blocks` runs the block
+benches at the four corners. The project needs ngspice 45, xschem, Magic, KLayout, Icarus Verilog,
+Yosys, Python 3 with NumPy, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command of
+this workplace, which runs the benches at every corner and judges each figure against the locked
+limits in signoff/. The last line of `signoff run` is its verdict.
 
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 signoff/pending with its reason.
@@ -105,6 +106,7 @@ signoff/pending with its reason.
 | bench/    | ngspice decks of the rows, block benches in bench/blocks/  |
 | measure/  | Python measurements of the decks and their tests           |
 | rtl/, tb/ | sequencer, its synthesis script and its Icarus test        |
-| signoff/  | strip.toml, the locked limits, pending                     |
-| doc/      | design review, design failures                             |
+| layout/   | Magic Tcl of the sampler layout, its plot script           |
+| signoff/  | strip.toml, sampler.toml, the locked limits, pending       |
+| doc/      | design review, design failures, sampler layout figure      |
 | tests/    | planted faults                                             |
