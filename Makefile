@@ -9,6 +9,9 @@ PYTHON       ?= python3
 XSCHEMRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG       := signoff/strip.toml
 CORNERS      := tt ss_cold ss_hot ff_hot
+JOBS         ?= 5
+SPACE        := $(subst ,, )
+COMMA        := ,
 
 
 .DELETE_ON_ERROR:
@@ -16,7 +19,7 @@ CORNERS      := tt ss_cold ss_hot ff_hot
 LEAVES       := bias lnta phases sampler gm_if csbpf header
 NETLISTS     := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl layout chain test unit logic-test signoff blocks clean
+.PHONY: all netlists rtl layout chain test unit logic-test signoff blocks reference mismatch crossed clean
 
 all: netlists rtl layout chain
 
@@ -85,6 +88,35 @@ BLOCK_BENCHES := lnta_ac gm_if_ac frontend_wake sampler_pole csbpf_pole phases_t
 blocks: netlists
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+
+# ------------------------------------------------------------------------------
+# Records too long for CI
+# ------------------------------------------------------------------------------
+# Each run has a folder of its own under build/signoff, so runs can go side by
+# side with make -j.
+
+RECORDS      := records/records.toml
+CROSSED      := ss_cold_hv ff_hot_lv ss_cold_bcs ss_hot_bcs ff_hot_wcs
+CROSS_BENCHES:= lnta_ac gm_if_ac sampler_pole csbpf_pole phases_timing header_drop loops startup
+
+# 2 us wakes at ss_cold and at tt with the first two mismatch samples; sample 1
+# settles slowest of the six in the chain, and signoff draws samples from 1 up
+reference: netlists rtl layout
+	signoff sim $(RECORDS) reference --corner ss_cold --samples 0 --out build/signoff/reference_ss_cold
+	signoff sim $(RECORDS) reference --corner tt --samples 2 -j 3 --out build/signoff/reference_tt_mismatch
+
+# six fixed-seed mismatch samples of the chain where gain and rejection are worst
+mismatch: netlists rtl layout
+	signoff sim $(CONFIG) chain --corner ss_hot --samples 6 -j $(JOBS) --out build/signoff/mismatch_ss_hot
+	signoff sim $(CONFIG) chain --corner ff_hot --samples 6 -j $(JOBS) --out build/signoff/mismatch_ff_hot
+
+# each block's shortest bench at the crossed corners, the corners side by side;
+# a bench that fails at a crossing is reported and the others still run
+crossed: netlists rtl layout
+	@failed=""; for bench in $(CROSS_BENCHES); do \
+	    signoff sim $(RECORDS) $$bench --corner $(subst $(SPACE),$(COMMA),$(CROSSED)) --samples 0 \
+	        -j $(JOBS) --out build/signoff/crossed_$$bench || failed="$$failed $$bench"; done; \
+	if [ -n "$$failed" ]; then echo "crossed: failed:$$failed"; exit 1; fi
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -5,6 +5,7 @@
 
 A line "*@break TAG CELL DEVICE PIN NAME SIDE" moves node PIN (from 1) of DEVICE in a copy
 CELL_TAG onto a new net SIDE_NAME; the net it leaves becomes the other side of the break.
+Several lines with the same NAME move their pins onto the same net.
 Nets that are not ports of CELL get ports of their own, d_NAME before l_NAME. A "*@" line is
 circuit text; @TAG in it stands for the extra nodes and the name of CELL_TAG.
 """
@@ -48,8 +49,9 @@ def break_copy(lines, cell, tag, breaks):
             fail(f"{device} in {cell} has no node {pin}")
         net = row[pin]
         row[pin] = f"{side}_{name}"
-        inside.append(f"{side}_{name}")
-        outside.append(f"{side}_{name}")
+        if f"{side}_{name}" not in inside:
+            inside.append(f"{side}_{name}")
+            outside.append(f"{side}_{name}")
         if net not in ports and net not in inside:
             inside.append(net)
             outside.append(f"{other}_{name}")
@@ -96,7 +98,9 @@ def main():
         if f"@{tag}" not in text:
             fail(f"no circuit line instantiates @{tag}")
         text = re.sub(rf"@{tag}\b", " ".join([*extra, f"{cell}_{tag}"]), text)
-        names += [name for _, _, name, _ in items]
+        for _, _, name, _ in items:
+            if name not in names:
+                names.append(name)
 
     probes = [f"vx_{name} l_{name} d_{name} dc 0 ac 0\nii_{name} 0 d_{name} dc 0 ac 0" for name in names]
     out = ["* loops broken for double injection", *header, ".include cells.spice", *copies, text, *probes, ".end"]

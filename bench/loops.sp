@@ -18,7 +18,7 @@ ci1p  i1p  0  2.2p
 ci1n  i1n  0  2.2p
 cq1p  q1p  0  2.2p
 cq1n  q1n  0  2.2p
-xgm   i1p i1n q1p q1n i2p i2n q2p q2n 0 nbias pbias vdd 0 gm_if
+xgm   i1p i1n q1p q1n i2p i2n q2p q2n 0 nbias pbias vrest vdd 0 gm_if
 ci2p  i2p  0  1.5p
 ci2n  i2n  0  1.5p
 cq2p  q2p  0  1.5p
@@ -46,6 +46,10 @@ rl8   q2n  0  1g
 *@break g     gm_if XRfbin 2 gm_if_in_dc     d
 *@break g     gm_if XRfbqp 2 gm_if_qp_dc     d
 *@break g     gm_if XRfbqn 2 gm_if_qn_dc     d
+*@break g     gm_if XCfip  2 gm_if_i_cm      d
+*@break g     gm_if XCfin  2 gm_if_i_cm      d
+*@break g     gm_if XCfqp  2 gm_if_q_cm      d
+*@break g     gm_if XCfqn  2 gm_if_q_cm      d
 
 * ------------------------------------------------------------------------------
 * Broken circuit, the same front end with a second lnta whose port is open
@@ -66,7 +70,7 @@ rl8   q2n  0  1g
 *@ ci1n  i1n  0  2.2p
 *@ cq1p  q1p  0  2.2p
 *@ cq1n  q1n  0  2.2p
-*@ xg    i1p i1n q1p q1n i2p i2n q2p q2n 0 nbias d_bias_ref vdd 0 @g
+*@ xg    i1p i1n q1p q1n i2p i2n q2p q2n 0 nbias d_bias_ref vrest vdd 0 @g
 *@ ci2p  i2p  0  1.5p
 *@ ci2n  i2n  0  1.5p
 *@ cq2p  q2p  0  1.5p
@@ -93,7 +97,7 @@ shell python3 $ROOT/bench/loop_break.py $ROOT/bench/loops.sp
 source loops_broken.cir
 op
 
-foreach loop bias_ref lnta_rsil_50 lnta_rsil_open lnta_preamp_dc lnta_output_dc gm_if_ip_dc gm_if_in_dc gm_if_qp_dc gm_if_qn_dc
+foreach loop bias_ref lnta_rsil_50 lnta_rsil_open lnta_preamp_dc lnta_output_dc gm_if_ip_dc gm_if_in_dc gm_if_qp_dc gm_if_qn_dc gm_if_i_cm gm_if_q_cm
   alter vx_$loop acmag=1
   ac dec 20 100 1e11
   set voltage_plot = $curplot

@@ -37,11 +37,11 @@ cclock if_clk 0 20f
 .control
 set num_threads=1
 save vdd vdd#branch clk4 clk_s
-tran 20p 450n 0 20p
+tran 20p 400n 0 100p
 let supply = -v(vdd) * i(vdd)
 let clock = v(clk4) * (v(clk_s) - v(clk4)) / 50
-meas tran supply_w avg supply from=302.5n to=450n
-meas tran clock_w avg clock from=302.5n to=450n
+meas tran supply_w avg supply from=252.5n to=400n
+meas tran clock_w avg clock from=252.5n to=400n
 let active_mw = (supply_w + clock_w) * 1e3
 let clock_mw = clock_w * 1e3
 print active_mw clock_mw

@@ -10,7 +10,7 @@
 .param amp_pilot=2e-3
 .param amp_tone=3.5e-3
 .param t_en=20e-9
-.param t_tones=450e-9
+.param t_tones=410e-9
 .param flo='fclk/4'
 .param fif='fclk/64'
 .param pilot_turns='(flo+fif)*t_tones'
@@ -53,10 +53,12 @@ cclock   if_clk  0       20f
 
 .control
 set num_threads=1
+* trtol back at its default, as in the chain deck
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save if_ip if_in if_qp if_qn if_clk
-tran 20p 660n 0 20p uic
+tran 20p 620n 0 100p uic
 
 let smp = v(if_clk)
 let zi = v(if_ip) - v(if_in)

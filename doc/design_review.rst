@@ -11,7 +11,9 @@ poplar-strip design review findings
 
 The plan was reviewed against the specification by working concrete cases
 through it. Findings R1 to R11 come from the first review of the plan, and
-S1 to S3 from a second reading of it. Each row gives the failing case, its
+S1 to S3 from a second reading of it. Q1 to Q7 come from the review of the
+first cut, read from its netlists, its records and a clean-clone CI run, and
+from a reading of the revised filter sizing. Each row gives the failing case, its
 severity, the fix that the design carries (or the reason for none) and the test
 or run that covers it. Severity is high where a limit fails, medium where the
 case removes the margin or makes a bench misread, and low where it only affects
@@ -131,8 +133,8 @@ a record.
      - lnta got a hold port, and hold precharges every gate and coupling node
        of lnta and gm_if, so no node is left to settle on its own.
      - chain prints gain_drift_db, the gain change over the last four IF
-       periods. No reference run of several bias time constants has been
-       made, and the case stands in signoff/pending.
+       periods, and chain.py refuses a reference that still moves by more
+       than 0.1 dB. ``make reference`` runs the wake for 2 us (Q3).
    * - S3
      - AC-coupled inverters with only a replica loop have an open-loop output
        level with a gain of 50 to 91, so 4 mV of mismatch moves an output by
@@ -140,3 +142,73 @@ a record.
      - high
      - Every signal inverter has a slow DC feedback from its own output.
      - These loops are in the loops deck; the mismatch run of the chain.
+   * - Q1
+     - The filters were staggered (own poles 31.5 and 30.7 MHz with stand-in
+       loads) and the first filter was pulled to 25.5 MHz in the strip by the
+       gm_if input and the LNTA output, so the centre rested on parasitics.
+     - high
+     - The first filter is 20:10 units of 7.05 um with the extracted array,
+       and the second 7:9 units with the 500 fF load and the gm_if output,
+       each sized for its own centre loaded as in the strip.
+     - sampler_pole (the first filter's pole from a kick, with lnta, gm_if,
+       csbpf and the ADC load around it) is the locked row
+       sampler:spec:filter1_centre on the extracted core; csbpf_pole gives
+       the centre of the second stage; chain.centre_mhz at every corner;
+       the offset of the strip's centre from the first filter's own pole is
+       tabled in README.md.
+   * - Q2
+     - The wake row passed at ss_cold only against an unsettled reference;
+       the second stage's gain climbed 1.2 dB through its last seven IF
+       periods.
+     - high
+     - Each gm_if output pair has a common-mode trim on its sensed common
+       mode beside the trim of its own output, so a common-mode step of
+       CH1 no longer moves the outputs for hundreds of nanoseconds, and the
+       own trim (Mpt 10 um, Cf 0.11 pF) takes a mismatch offset back within
+       the wake.
+     - chain.settle_ns and chain.gain_drift_db at every corner and in the
+       six tt samples (chain.py fails above 0.1 dB), ``make reference``
+       (2.1 us at ss_cold, and at tt with the first two samples, of which
+       sample 1 settles slowest).
+   * - Q3
+     - Gain had 0.02 dB of margin at ss_hot because the reference gm falls
+       by 3.1 dB (lnta) and 2.5 dB (gm_if) from tt.
+     - medium
+     - CR1 from 12 to 10 units and the faster own trim of gm_if; the 31 dB
+       target was tried further (doc/failures/chain.md, section 4.2) and is
+       listed in signoff/pending with its attempts.
+     - chain.gain_db at every corner on the extracted sampler, and the six
+       samples at tt; ``make mismatch`` at ss_hot and ff_hot.
+   * - Q4
+     - The second filter rested on vss, and with the tones at ff_hot its
+       nodes went to -0.19 V, where an off switch conducts.
+     - high
+     - CH2 and CR2 rest on vrest, a tap at about 0.27 vdds of the hold-level
+       divider in gm_if; the passband tones are back at 2 mV.
+     - chain.out_min_v and chain.out_max_v at every corner.
+   * - Q5
+     - One chain run cost 1155 to 1520 s and CI about 254 CPU-min, beyond a
+       two-core machine in 120 min, and three block benches printed no time.
+     - medium
+     - xtrtol at 7 with a 100 ps ceiling, a 620 ns run, every deck prints
+       its time points and Newton iterations and its time before quit.
+     - .ci/run prints each bench's ngspice time, points and iterations and
+       their sum (measure/cputime.py); doc/failures/benches.md, section 7.
+   * - Q6
+     - Two suggested planted faults could not be caught: a longer mixer
+       route adds a few fF that neither LVS nor the row sees, and a rotation
+       reversed in one filter is followed by the model's measured pole.
+     - medium
+     - The layout fault is a CH1 unit of one branch wired to its
+       neighbour's line; the model fault waits for the model.
+     - tests/faults/sampler_unit_swap.patch with its [[fault]] in
+       signoff/sampler.toml (caught by LVS); the model fault is listed in
+       signoff/pending.
+   * - Q7
+     - The mismatch run was at tt, while gain is worst at ss_hot and
+       rejection at ff_hot.
+     - medium
+     - Six fixed-seed samples of the chain at each of those corners are a
+       recorded run.
+     - ``make mismatch``; its figures are in README.md and
+       doc/failures/chain.md.

@@ -7,9 +7,9 @@
 # ------------------------------------------------------------------------------
 # Keep these in step with xschem/sampler.sch.
 
-set history_units    24      ;# CH1 units on each of i1p i1n q1p q1n, even
-set rotating_units   12      ;# CR1 units on each of cra crb crc crd, even
-set unit             7.0     ;# cap_cmim side, um
+set history_units    20      ;# CH1 units on each of i1p i1n q1p q1n, even
+set rotating_units   10      ;# CR1 units on each of cra crb crc crd, even
+set unit             7.05    ;# cap_cmim side, um
 set mixer_width      6.0     ;# two fingers, um
 set rotation_width   2.5     ;# two fingers, um
 set hold_width       1.0     ;# one finger, um

@@ -6,13 +6,15 @@ import sys
 
 import numpy as np
 
-from table import MeasureError, crossings, main, parameters, read, run_folder, sample, tone
+from table import MeasureError, crossings, main, parabola_peak, parameters, read, run_folder, sample, tone
 
 WINDOW_PERIODS = 4
 SAMPLES_PER_IF = 16
 RUN_EDGES = 10
 READY_EDGES = 22
 SETTLE_DB = 1.0
+DRIFT_DB = 0.1
+OUTPUTS = ("out_ip", "out_in", "out_qp", "out_qn")
 STEP_BEFORE, STEP_AFTER = 60e-12, 400e-12
 
 
@@ -38,13 +40,6 @@ def complex_output(data, instants):
 
 def gain_at(data, instants, frequency, amplitude):
     return abs(tone(instants, complex_output(data, instants), frequency)) / amplitude
-
-
-def parabola_peak(frequencies, gains_db):
-    a, b, _ = np.polyfit(frequencies, gains_db, 2)
-    if a >= 0:
-        raise MeasureError(f"the passband gains {np.round(gains_db, 2).tolist()} dB have no peak")
-    return -b / (2 * a)
 
 
 def edge_counts(data, level, t_en):
@@ -102,7 +97,7 @@ def measure():
     f_lo = given["fclk"] / 4
     t_lo, f_if = 1 / f_lo, f_lo / 16
     data = read(run_folder() / "chain.dat", ["en", "clk_seq", "run", "ready", "vdds", "smp", "zi", "zq",
-                                             "r1", "r2", "r3", "r4", "zi1", "zq1"])
+                                             "r1", "r2", "r3", "r4", "zi1", "zq1", *OUTPUTS])
     level = np.max(data["en"]) / 2
 
     rises = crossings(data["time"], data["en"], level)
@@ -128,8 +123,12 @@ def measure():
     quarters = [db(gain_at(data, last + step * t_lo / 4, f_if, given["amp_wanted"])) for step in range(4)]
     half = window // 2
     drift = db(gain_at(data, last[half:], f_if, 1)) - db(gain_at(data, last[:half], f_if, 1))
+    if abs(drift) > DRIFT_DB:
+        raise MeasureError(f"the gain still moves by {drift:.3f} dB over the last {WINDOW_PERIODS} IF periods of the "
+                           f"wanted tone, so it has not settled to a reference for settle_ns")
     run_rise = crossings(data["time"], data["run"], level)[0]
     receiving = (data["time"] >= run_rise) & (data["time"] <= given["t_tones"])
+    outputs = np.array([data[name][data["time"] >= run_rise] for name in OUTPUTS])
 
     # passband tones and image, at the end of the run
     tones = instants[-window:]
@@ -151,6 +150,8 @@ def measure():
         "read_step_db": rotation_step(data, level, last, f_if, STEP_BEFORE, STEP_AFTER),
         "read_margin_ps": read_margin(data, level, last) * 1e12,
         "vdds_min_v": np.min(data["vdds"][receiving]),
+        "out_min_v": np.min(outputs),
+        "out_max_v": np.max(outputs),
         "clk_seq_to_run": to_run,
         "clk_seq_to_ready": to_ready,
     }

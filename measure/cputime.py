@@ -5,7 +5,8 @@
 # tranpoints" and "rusage traniter". ngspice 45 prints the first as "Total
 # elapsed time (seconds) = ...", the wall time since ngspice started, which
 # grows when runs share cores. The time points and Newton iterations of the
-# transients do not depend on the load, so they are printed beside it.
+# transients do not depend on the load, so they are printed beside it. A deck
+# that resets between transients prints the counts after each one.
 
 import re
 import sys
@@ -25,7 +26,7 @@ def log_counts(path):
     seconds = [float(value) for value in ELAPSED.findall(text)]
     points = [int(value) for value in POINTS.findall(text)]
     iterations = [int(value) for value in ITERATIONS.findall(text)]
-    if not (len(seconds) == len(points) == len(iterations)):
+    if len(points) != len(iterations) or len(points) < len(seconds):
         raise MeasureError(f"{path}: {len(seconds)} elapsed times, {len(points)} point counts and "
                            f"{len(iterations)} iteration counts")
     return sum(seconds), sum(points), sum(iterations), len(seconds)

@@ -33,7 +33,7 @@ vsupply vdds 0 {{vdd}}
 vhold   hold 0 0
 xbias   vdds 0 nbias pbias vcm bias
 xlnta   rf_in out hold nbias pbias vdds 0 lnta
-xgm_if  i1p i1n q1p q1n i2p i2n q2p q2n hold nbias pbias vdds 0 gm_if
+xgm_if  i1p i1n q1p q1n i2p i2n q2p q2n hold nbias pbias vrest vdds 0 gm_if
 vsource source 0 dc 0 ac 1
 rsource source port 50
 cport   port rf_in 100p

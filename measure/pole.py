@@ -1,102 +1,86 @@
 # ------------------------------------------------------------------------------
-# pole.py                  pole of a charge-sharing filter from its free decay
+# pole.py                  own pole of the first filter from its decay
 # ------------------------------------------------------------------------------
 
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from table import MeasureError, branch_areas, crossings, main, read
+from table import MeasureError, crossings, main, parameters, read
 
 F_LO = 1735.68e6 / 4
-BLOCKS = ("sampler", "csbpf")
 
-# usable cycles: well above the fit's residual and above this share of the first amplitude
-FLOOR_FACTOR = 30
+# cycles of each decay that the fit spans, and the least share of the first amplitude left at its end
+FIT_CYCLES = 9
 PEAK_SHARE = 1e-3
-MIN_RATIOS = 4
+
+# a filter's pole lies in this band of angles per LO cycle (6 to 72 MHz)
+BAND_DEG = (5, 60)
+
 
 
 def folder():
     return Path(os.environ.get("SIGNOFF_DIR") or Path.cwd())
 
 
-def load_area(deck):
-    """cap_cmim area of the ADC load on one CH2 node of the bench, in um2."""
-    if not Path(deck).is_file():
-        raise MeasureError(f"{deck}: no bench deck to read the ADC load from")
-    found = re.findall(r"(?im)^xadc\S*\s+\S+\s+0\s+cap_cmim\s+w=([\d.e+-]+)u\s+l=([\d.e+-]+)u", Path(deck).read_text(errors="replace"))
-    if len(found) != 4:
-        raise MeasureError(f"{deck}: {len(found)} ADC load capacitors (xadc) found, not 4")
-    return float(found[0][0]) * float(found[0][1])
-
-
-def drawn_pole(block):
-    """Pole magnitude of the drawn capacitor ratio, with the bench's ADC load on csbpf."""
-    history, rotating = branch_areas(folder() / "cells.spice", block)
-    if block == "csbpf":
-        history += load_area(folder() / "run.sp")
-    return abs(history + 1j * rotating) / (history + rotating)
-
-
-def samples(data):
-    """Complex output at each smp rising edge, one a LO cycle."""
+def samples(data, real, imaginary, start, stop):
+    """Complex output at each smp rising edge between start and stop, one a LO cycle."""
     time, clock = data["time"], data["smp"]
-    level = 0.5 * np.max(clock)
-    edges = crossings(time, clock, level)
-    if len(edges) < MIN_RATIOS + 3:
-        raise MeasureError(f"only {len(edges)} smp rising edges, too few to fit a pole")
+    edges = crossings(time, clock, 0.5 * np.max(clock))
+    edges = edges[(edges > start) & (edges < stop)]
+    if len(edges) < FIT_CYCLES + 3:
+        raise MeasureError(f"only {len(edges)} smp rising edges from {start:.4g} to {stop:.4g} s, too few to fit a pole")
     spacing = np.diff(edges) * F_LO
     if np.max(np.abs(spacing - 1)) > 0.02:
         raise MeasureError(f"smp edges are not one LO cycle apart ({spacing.min():.3f} to {spacing.max():.3f} cycles)")
-    return np.interp(edges, time, data["zi"]) + 1j * np.interp(edges, time, data["zq"])
+    return np.interp(edges, time, data[real]) + 1j * np.interp(edges, time, data[imaginary])
 
 
-def affine(now, later):
-    """Least-squares p and c of later = p now + c."""
-    matrix = np.column_stack([now, np.ones_like(now)])
-    (pole, offset), *_ = np.linalg.lstsq(matrix, later, rcond=None)
-    return pole, offset
+def recursion(z):
+    """Least-squares a1 and a2 of z[n+2] = a1 z[n+1] + a2 z[n], and the residual of each step."""
+    matrix = np.column_stack([z[1:-1], z[:-2]])
+    (first, second), *_ = np.linalg.lstsq(matrix, z[2:], rcond=None)
+    return first, second, np.abs(z[2:] - first * z[1:-1] - second * z[:-2])
 
 
 def fit(z):
-    """Pole of the decay that follows the largest step of z, above the noise floor.
+    """In-band pole of the response that follows the largest step of z.
 
-    The switches leave a small fixed differential charge each cycle, so z decays to a
-    constant rather than to zero; the offset is fitted with the pole and removed.
+    The blocks around the filter add faster poles (the RF node behind the
+    transconductor's coupling capacitor), so two poles are fitted and the one
+    whose angle lies in the band is the filter's own. The fit spans
+    FIT_CYCLES cycles, over which the response stays well above the numerical
+    noise of the two runs.
     """
     start = int(np.argmax(np.abs(np.diff(z)))) + 2
-    if len(z) - start < MIN_RATIOS + 1:
-        raise MeasureError(f"only {max(len(z) - start - 1, 0)} cycles after the start of the decay, need {MIN_RATIOS}")
-    pole, offset = affine(z[start:-1], z[start + 1:])
-    if not np.isfinite(pole) or abs(pole) >= 1 or abs(pole) == 0:
-        raise MeasureError(f"the record does not decay (fitted pole {pole:.4g})")
-    size = np.abs(z - offset / (1 - pole))
-    residual = np.abs(z[start + 1:] - pole * z[start:-1] - offset)
-    threshold = max(FLOOR_FACTOR * np.median(residual), PEAK_SHARE * size[start])
-    stop = start
-    while stop + 1 < len(z) and size[stop + 1] > threshold:
-        stop += 1
-    if stop - start < MIN_RATIOS:
-        raise MeasureError(f"only {stop - start} usable decay cycles above the noise floor, need {MIN_RATIOS}")
-    pole, _ = affine(z[start:stop], z[start + 1:stop + 1])
-    return pole
+    if len(z) - start < FIT_CYCLES:
+        raise MeasureError(f"only {max(len(z) - start, 0)} cycles after the start of the decay, need {FIT_CYCLES}")
+    record = z[start:start + FIT_CYCLES]
+    if np.abs(record[-1]) > 0.5 * np.abs(record[0]) or np.abs(record[-1]) < PEAK_SHARE * np.abs(record[0]):
+        raise MeasureError(f"the response falls from {abs(record[0]):.3g} to {abs(record[-1]):.3g} over "
+                           f"{FIT_CYCLES} cycles, not a filter's decay")
+    first, second, _ = recursion(record)
+    roots = np.roots([1, -first, -second])
+    angles = np.abs(np.degrees(np.angle(roots)))
+    inband = [root for root, angle in zip(roots, angles) if BAND_DEG[0] < angle < BAND_DEG[1] and abs(root) < 1]
+    if not inband:
+        raise MeasureError(f"no decaying pole between {BAND_DEG[0]} and {BAND_DEG[1]} degrees "
+                           f"(poles {', '.join(f'{abs(r):.3f} at {np.degrees(np.angle(r)):.1f} deg' for r in roots)})")
+    return max(inband, key=abs)
 
 
 def measure():
-    if len(sys.argv) != 2 or sys.argv[1] not in BLOCKS:
-        raise MeasureError(f"usage: pole.py {'|'.join(BLOCKS)}")
-    pole = fit(samples(read(folder() / "pole.dat", ["zi", "zq", "smp"])))
+    times = parameters(folder() / "run.sp", ["tkick", "tstop"])
+    names = ["zi1", "zq1", "smp"]
+    kicked, base = (read(folder() / f"{run}.dat", names) for run in ("pole", "base"))
+    z, z0 = (samples(data, "zi1", "zq1", times["tkick"], times["tstop"]) for data in (kicked, base))
+    if len(z) != len(z0):
+        raise MeasureError(f"{len(z)} smp edges with the step and {len(z0)} without, from {times['tkick']:.4g} s")
+    pole = fit(z - z0)
     angle = np.degrees(np.angle(pole))
-    return {
-        "pole_mag": abs(pole),
-        "pole_angle_deg": angle,
-        "centre_mhz": F_LO * angle / 360 / 1e6,
-        "lambda": 1 - abs(pole) / drawn_pole(sys.argv[1]),
-    }
+    return {"pole_mag": abs(pole), "pole_angle_deg": angle, "centre_mhz": F_LO * angle / 360 / 1e6}
 
 
 if __name__ == "__main__":

@@ -101,8 +101,34 @@ def tone(instants, values, frequency):
     return np.mean(values * np.exp(-2j * np.pi * frequency * instants))
 
 
+def parabola_peak(frequencies, gains_db):
+    """Peak of the parabola through three gains in dB."""
+    a, b, _ = np.polyfit(frequencies, gains_db, 2)
+    if a >= 0:
+        raise MeasureError(f"the passband gains {np.round(gains_db, 2).tolist()} dB have no peak")
+    peak = -b / (2 * a)
+    if not min(frequencies) <= peak <= max(frequencies):
+        raise MeasureError(f"the passband gains {np.round(gains_db, 2).tolist()} dB peak at {peak:.4g}, outside the "
+                           f"tones from {min(frequencies):.4g} to {max(frequencies):.4g}, so the peak is not measured")
+    return peak
+
+
+SUFFIX = {"u": 1e-6, "n": 1e-9, "m": 1e-3, "": 1.0}
+
+
+def length(text):
+    """A SPICE length such as 7.05u or 7.05e-6, in metres."""
+    match = re.fullmatch(r"([\d.]+(?:e[+-]?\d+)?)([unm]?)", text.lower())
+    if not match:
+        raise MeasureError(f"{text}: not a length")
+    return float(match[1]) * SUFFIX[match[2]]
+
+
 def branch_areas(netlist, cell):
-    """History and rotating cap_cmim area of one branch of a filter cell, in um2."""
+    """History and rotating cap_cmim area of one branch of a filter cell, in um2.
+
+    Units with both plates on vss are dummies of a drawn array and do not count.
+    """
     if not Path(netlist).is_file():
         raise MeasureError(f"{netlist}: no such netlist to count the filter capacitors in")
     text = Path(netlist).read_text(errors="replace")
@@ -110,8 +136,13 @@ def branch_areas(netlist, cell):
     if not body:
         raise MeasureError(f"{netlist}: no subcircuit {cell}")
     history = rotating = 0.0
-    for node, width, length in re.findall(r"(?im)^x\S+\s+(\S+)\s+\S+\s+cap_cmim\s+w=([\d.e+-]+)\s+l=([\d.e+-]+)", body[0]):
-        area = float(width) * float(length) * 1e12
+    for node, other, values in re.findall(r"(?im)^x\S+\s+(\S+)\s+(\S+)\s+cap_cmim\s+(.*)$", body[0]):
+        if node.lower() in ("vss", "0") and other.lower() in ("vss", "0"):
+            continue
+        sizes = dict(re.findall(r"(?i)\b([wl])=(\S+)", values))
+        if set(map(str.lower, sizes)) != {"w", "l"}:
+            raise MeasureError(f"{netlist}: a cap_cmim of {cell} has no w and l")
+        area = length(sizes.get("w", sizes.get("W"))) * length(sizes.get("l", sizes.get("L"))) * 1e12
         if node.lower().startswith("cr"):
             rotating += area
         else:

@@ -48,7 +48,7 @@ class Chain:
     """Synthetic chain bench output: a sequencer, rotation phases and a complex IF."""
 
     def __init__(self, gain_db=31.0, t_settled=150e-9, reject_db=50.0, centre_mhz=28.0, clocks=(10, 22),
-                 sign=1, vdds_dip=None, pole=None):
+                 sign=1, vdds_dip=None, pole=None, drift_db=0.0, common=0.3, output_dip=None):
         self.time = np.arange(0, STOP + STEP / 2, STEP)
         t = self.time
         t_clk = 4 * T_LO
@@ -58,7 +58,9 @@ class Chain:
         self.smp_start = self.t_run + 0.3e-9
         self.t_settled = t_settled
         gain = 10 ** (gain_db / 20)
-        on = np.where(t >= t_settled, gain, 0.0)
+        # a gain that still climbs by drift_db over the last four IF periods of the wanted tone
+        climb = 10 ** (drift_db / 20 * np.clip((t - (T_TONES - 4 / F_IF)) / (4 / F_IF), 0, 1))
+        on = np.where(t >= t_settled, gain * climb, 0.0)
         z = on * 2e-3 * np.exp(2j * np.pi * sign * F_IF * t + 0.3j)
         self.envelope = np.ones_like(t)
         if pole is not None:
@@ -93,6 +95,16 @@ class Chain:
         z = z + tones + later * image * np.exp(-2j * np.pi * F_IF * t + 1.1j)
         self.wanted["zi"], self.wanted["zq"] = z.real, z.imag
         self.wanted["zi1"], self.wanted["zq1"] = z.real / 10, z.imag / 10
+
+        # single-ended outputs about their common mode, one dipping for a nanosecond
+        level = np.full_like(t, common)
+        if output_dip is not None:
+            level[np.abs(t - output_dip[0]) < 1e-9] = output_dip[1]
+        self.wanted["out_ip"], self.wanted["out_in"] = level + z.real / 2, common - z.real / 2
+        self.wanted["out_qp"], self.wanted["out_qn"] = common + z.imag / 2, common - z.imag / 2
+        after = t >= self.t_run
+        self.out_min = min(np.min(self.wanted[name][after]) for name in ("out_ip", "out_in", "out_qp", "out_qn"))
+        self.out_max = max(np.max(self.wanted[name][after]) for name in ("out_ip", "out_in", "out_qp", "out_qn"))
 
     def shape(self, t, pole):
         share = ((t - self.step_start) / T_LO) % 1
@@ -171,6 +183,31 @@ class ChainTest(unittest.TestCase):
             self.assertAlmostEqual(figures["vdds_min_v"], VDD - 0.05, delta=0.002)
         done, figures = Chain().run()
         self.assertAlmostEqual(figures["vdds_min_v"], VDD - 0.01, delta=0.002)
+
+    def test_output_extremes(self):
+        chain = Chain(common=0.3)
+        done, figures = chain.run()
+        self.assertAlmostEqual(figures["out_min_v"], chain.out_min, delta=1e-4)
+        self.assertAlmostEqual(figures["out_max_v"], chain.out_max, delta=1e-4)
+        self.assertLess(figures["out_min_v"], 0.3 - 0.02)
+        self.assertGreater(figures["out_max_v"], 0.3 + 0.02)
+        # a dip below vss early or late in the run, and one before run that does not count
+        for when in (200e-9, 600e-9):
+            done, figures = Chain(output_dip=(when, -0.12)).run()
+            self.assertAlmostEqual(figures["out_min_v"], -0.12 + chain.wanted["zi"][int(when / STEP)] / 2, delta=0.02)
+        done, figures = Chain(output_dip=(40e-9, -0.5)).run()
+        self.assertGreater(figures["out_min_v"], 0.2)
+
+    def test_small_drift_is_printed(self):
+        done, figures = Chain(drift_db=0.06).run()
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertAlmostEqual(figures["gain_drift_db"], 0.03, delta=0.01)
+
+    def test_unsettled_reference_fails(self):
+        for drift in (0.3, -0.3):
+            done, _ = Chain(drift_db=drift).run()
+            self.assertNotEqual(done.returncode, 0)
+            self.assertIn("has not settled", done.stderr)
 
     def test_missing_column_fails(self):
         done, _ = Chain().run(drop="smp")

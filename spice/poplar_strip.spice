@@ -15,8 +15,8 @@ xbias    vdds vss nbias pbias vcm                               bias
 xlnta    rf_in rf hold nbias pbias vdds vss                     lnta
 xphases  clk4 run p1 p2 p3 p4 r1 r2 r3 r4 clk_seq if_clk vdds vss phases
 xsampler rf p1 p2 p3 p4 r1 r2 r3 r4 hold i1p i1n q1p q1n vss  sampler
-xgm_if   i1p i1n q1p q1n if_ip if_in if_qp if_qn hold nbias pbias vdds vss gm_if
-xcsbpf   if_ip if_in if_qp if_qn r1 r2 r3 r4 hold vss         csbpf
+xgm_if   i1p i1n q1p q1n if_ip if_in if_qp if_qn hold nbias pbias vrest vdds vss gm_if
+xcsbpf   if_ip if_in if_qp if_qn r1 r2 r3 r4 hold vrest vss   csbpf
 
 * estimated wire loads between blocks
 xw_rf    rf    vss cparasitic c=3f

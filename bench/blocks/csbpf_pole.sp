@@ -1,75 +1,89 @@
-* csbpf_pole: free decay of the second charge-sharing filter
+* csbpf_pole: passband of the second filter stage, loaded as in the strip
 * ------------------------------------------------------------------------------
-* csbpf_pole.sp              free decay of the second complex filter
+* csbpf_pole.sp             centre of the second filter stage
 * ------------------------------------------------------------------------------
 
-.param fclk  = 1735.68e6
-.param t4    = {1/fclk}
-.param tedge = 60p
-.param trun  = 8.37n
-.param tkick = 24.1n
+.param fclk   = 1735.68e6
+.param t4     = {1/fclk}
+.param tedge  = 60e-12
+.param trun   = 8.37e-9
+.param ttones = 12e-9
+.param tstop  = 210e-9
+.param amp    = 2e-6
+.param flo    = {fclk/4}
+.param fif    = {fclk/64}
 
-* supply, clock, run and hold
-Vdds  vdds 0 {vdd}
-Vclk  clk_src 0 PULSE(0 {vdd} 0.3n {tedge} {tedge} {t4/2-tedge} {t4})
-Rclk  clk_src clk4 50
-Vrun  run_src 0 PULSE(0 {vdd} {trun} 100p 100p 1 2)
-Rrun  run_src run 1k
-Vhold hold_src 0 PULSE({vdd} 0 {trun} 100p 100p 1 2)
-Rhold hold_src hold 1k
+* ------------------------------------------------------------------------------
+* Supply, clock, run and hold
+* ------------------------------------------------------------------------------
 
-* generator and both filters
+vdds  vdds     0  {vdd}
+vclk  clk_src  0  pulse(0 {vdd} 0.3n {tedge} {tedge} {t4/2-tedge} {t4})
+rclk  clk_src  clk4  50
+vrun  run_src  0  pulse(0 {vdd} {trun} 100p 100p 1 2)
+rrun  run_src  run  1k
+vhold hold_src 0  pulse({vdd} 0 {trun} 100p 100p 1 2)
+rhold hold_src hold 1k
+
+* ------------------------------------------------------------------------------
+* Strip without its header and sequencer
+* ------------------------------------------------------------------------------
+
+rsrc  0    ant    50
+cext  ant  rf_in  100p
+xbias vdds 0 nbias pbias vcm bias
+xlnta rf_in rf hold nbias pbias vdds 0 lnta
 xph   clk4 run p1 p2 p3 p4 r1 r2 r3 r4 clk_seq smp vdds 0 phases
 xs    rf p1 p2 p3 p4 r1 r2 r3 r4 hold i1p i1n q1p q1n 0 sampler
-xc    i2p i2n q2p q2n r1 r2 r3 r4 hold 0 csbpf
-Csmp  smp 0 20f
-Cseq  clk_seq 0 10f
-
-* lnta output resistance through its coupling capacitor
-Cout  rf rf_lnta 5p
-Rout  rf_lnta 0 8.6k
+xgm   i1p i1n q1p q1n i2p i2n q2p q2n hold nbias pbias vrest vdds 0 gm_if
+xc    i2p i2n q2p q2n r1 r2 r3 r4 hold vrest 0 csbpf
+csmp  smp 0 20f
+cseq  clk_seq 0 10f
 
 * next ADC on each output
-Xadc1 i2p 0 cap_cmim w=18.26u l=18.26u
-Xadc2 i2n 0 cap_cmim w=18.26u l=18.26u
-Xadc3 q2p 0 cap_cmim w=18.26u l=18.26u
-Xadc4 q2n 0 cap_cmim w=18.26u l=18.26u
+xadc1 i2p 0 cap_cmim w=18.26u l=18.26u
+xadc2 i2n 0 cap_cmim w=18.26u l=18.26u
+xadc3 q2p 0 cap_cmim w=18.26u l=18.26u
+xadc4 q2n 0 cap_cmim w=18.26u l=18.26u
 
-* gm_if output resistance on each history node, through a coupling capacitor
-Cgip  i2p gip 5p
-Rgip  gip 0 27k
-Cgin  i2n gin 5p
-Rgin  gin 0 27k
-Cgqp  q2p gqp 5p
-Rgqp  gqp 0 27k
-Cgqn  q2n gqn 5p
-Rgqn  gqn 0 27k
+* ------------------------------------------------------------------------------
+* Tones into the first filter
+* ------------------------------------------------------------------------------
+* Complex currents at 0.75, 1 and 1.25 fIF, on the wanted side, by current
+* sources that do not load the filter. The stage from CH1 to CH2 is the gm-cell
+* and the second filter as the strip has them.
 
-* Charge step into the I pair only (about 25 fC each way, through 1 kohm).
-* Equal capacitors hang on the Q pair, so the four branches stay alike.
-Vkp   kick_p 0 PULSE(0 {vdd} {tkick} 50p 50p 1 2)
-Vkn   kick_n 0 PULSE({vdd} 0 {tkick} 50p 50p 1 2)
-Rkp   kick_p kp 1k
-Rkn   kick_n kn 1k
-Rkq   kq 0 1k
-Xkip  kp i2p cap_cmim w=3.65u l=3.65u
-Xkin  kn i2n cap_cmim w=3.65u l=3.65u
-Xkqp  kq q2p cap_cmim w=3.65u l=3.65u
-Xkqn  kq q2n cap_cmim w=3.65u l=3.65u
+ilowip 0 i1p sin(0 {amp} {0.75*fif} {ttones} 0 90)
+ilowqp 0 q1p sin(0 {amp} {0.75*fif} {ttones} 0 0)
+ilowin 0 i1n sin(0 {amp} {0.75*fif} {ttones} 0 -90)
+ilowqn 0 q1n sin(0 {amp} {0.75*fif} {ttones} 0 180)
+imidip 0 i1p sin(0 {amp} {1.0*fif} {ttones} 0 90)
+imidqp 0 q1p sin(0 {amp} {1.0*fif} {ttones} 0 0)
+imidin 0 i1n sin(0 {amp} {1.0*fif} {ttones} 0 -90)
+imidqn 0 q1n sin(0 {amp} {1.0*fif} {ttones} 0 180)
+ihighip 0 i1p sin(0 {amp} {1.25*fif} {ttones} 0 90)
+ihighqp 0 q1p sin(0 {amp} {1.25*fif} {ttones} 0 0)
+ihighin 0 i1n sin(0 {amp} {1.25*fif} {ttones} 0 -90)
+ihighqn 0 q1n sin(0 {amp} {1.25*fif} {ttones} 0 180)
 
-.option reltol=1e-4 method=gear
-.tran 5p 64n 0 20p
-.save v(i2p) v(i2n) v(q2p) v(q2n) v(smp)
+.option reltol=1e-3
+.save v(i1p) v(i1n) v(q1p) v(q1n) v(i2p) v(i2n) v(q2p) v(q2n) v(smp)
 
 .control
+* The operating point of the strip in hold needs a pseudo-transient: with
+* ngspice's default of 100 ns steps over 10 us it stopped on a step too small
+* at ss_cold, and 20 ns left the gm_if outputs 0.1 V off their rest.
+optran 1 1 1 1n 2u 0
 set num_threads=1
-run
-let zi  = v(i2p) - v(i2n)
-let zq  = v(q2p) - v(q2n)
-let smp = v(smp)
 set wr_singlescale
 set wr_vecnames
-wrdata pole.dat zi zq smp
+tran 20p 210n 0 100p
+let zi1 = v(i1p) - v(i1n)
+let zq1 = v(q1p) - v(q1n)
+let zi2 = v(i2p) - v(i2n)
+let zq2 = v(q2p) - v(q2n)
+let smp = v(smp)
+wrdata stage.dat zi1 zq1 zi2 zq2 smp
 * ngspice time and counts of the run, read by measure/cputime.py
 rusage totalcputime
 rusage tranpoints

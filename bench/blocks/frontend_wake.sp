@@ -32,7 +32,7 @@ ci1p  i1p   0  2.2p
 ci1n  i1n   0  2.2p
 cq1p  q1p   0  2.2p
 cq1n  q1n   0  2.2p
-xgm   i1p i1n q1p q1n i2p i2n q2p q2n hold nbias pbias vdds 0 gm_if
+xgm   i1p i1n q1p q1n i2p i2n q2p q2n hold nbias pbias vrest vdds 0 gm_if
 ci2p  i2p   0  1.5p
 ci2n  i2n   0  1.5p
 cq2p  q2p   0  1.5p

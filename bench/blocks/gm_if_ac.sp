@@ -12,20 +12,22 @@ xbias vdd 0 nbias pbias vcm bias
 vhold hold  0  0
 
 * ------------------------------------------------------------------------------
-* Inputs: i1p driven, the other CH1 nodes carry their 2.2 pF history capacitors
+* Inputs: the I pair driven in antiphase, the Q pair on its history capacitors
 * ------------------------------------------------------------------------------
+* The strip drives each pair differentially, which the pair's common-mode loop
+* does not see.
 vin   i1p   0  dc 0 ac 1
-ci1n  i1n   0  2.2p
+vinn  i1n   0  dc 0 ac 1 180
 cq1p  q1p   0  2.2p
 cq1n  q1n   0  2.2p
 
-xdut  i1p i1n q1p q1n i2p i2n q2p q2n hold nbias pbias vdds_g 0 gm_if
+xdut  i1p i1n q1p q1n i2p i2n q2p q2n hold nbias pbias vrest vdds_g 0 gm_if
 
 * ------------------------------------------------------------------------------
-* Outputs: i2p at AC ground through vout, the others on CH2 (1.5 pF)
+* Outputs: the I pair at AC ground through vout and voutn, the Q pair on CH2
 * ------------------------------------------------------------------------------
 vout  i2p   0  dc 0 ac 0
-ci2n  i2n   0  1.5p
+voutn i2n   0  dc 0 ac 0 180
 cq2p  q2p   0  1.5p
 cq2n  q2n   0  1.5p
 
@@ -43,13 +45,17 @@ let gm_if_input_lambda = 2.3046e-9 * real(yin) / 2.2e-12
 let gm_if_cin_ff = imag(yin) / (2 * pi * 27.12e6) * 1e15
 print gm_if_gm_ms gm_if_input_lambda gm_if_cin_ff
 
-* output admittance at i2p through the coupling capacitor
+* output admittance at i2p through the coupling capacitor, the pair in antiphase
 alter vin acmag=0
+alter vinn acmag=0
 alter vout acmag=1
+alter voutn acmag=1
 ac lin 1 27.12e6 27.12e6
-let gm_if_rout_kohm = 1 / real(-i(vout)) / 1e3
+let yout = -i(vout)
+let gm_if_rout_kohm = 1 / real(yout) / 1e3
 let gm_if_lambda = 2.3046e-9 / (gm_if_rout_kohm * 1e3 * 1.5e-12)
-print gm_if_rout_kohm gm_if_lambda
+let gm_if_cout_ff = imag(yout) / (2 * pi * 27.12e6) * 1e15
+print gm_if_rout_kohm gm_if_lambda gm_if_cout_ff
 * ngspice time and counts of the run, read by measure/cputime.py
 rusage totalcputime
 rusage tranpoints

@@ -20,7 +20,7 @@ Rhold hold_src hold 1k
 * generator and its loads
 xph   clk4 run p1 p2 p3 p4 r1 r2 r3 r4 clk_seq smp vdds 0 phases
 xs    rf p1 p2 p3 p4 r1 r2 r3 r4 hold i1p i1n q1p q1n 0 sampler
-xc    i2p i2n q2p q2n r1 r2 r3 r4 hold 0 csbpf
+xc    i2p i2n q2p q2n r1 r2 r3 r4 hold vrest 0 csbpf
 Cout  rf rf_lnta 5p
 Rout  rf_lnta 0 8.6k
 Xadc1 i2p 0 cap_cmim w=18.26u l=18.26u

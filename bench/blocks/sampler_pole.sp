@@ -1,69 +1,86 @@
-* sampler_pole: free decay of the mixer's charge-sharing filter
+* sampler_pole: free decay of the first charge-sharing filter, loaded as in the strip
 * ------------------------------------------------------------------------------
-* sampler_pole.sp            free decay of the first complex filter
+* sampler_pole.sp           own pole of the first filter
 * ------------------------------------------------------------------------------
 
-.param fclk  = 1735.68e6
-.param t4    = {1/fclk}
-.param tedge = 60p
-.param trun  = 8.37n
-.param tkick = 24.1n
+.param fclk   = 1735.68e6
+.param t4     = {1/fclk}
+.param tedge  = 60e-12
+.param trun   = 2.37e-9
+.param tkick  = 52.1e-9
+.param tstop  = 82e-9
+.param kick   = 1
 
-* supply, clock, run and hold
-Vdds  vdds 0 {vdd}
-Vclk  clk_src 0 PULSE(0 {vdd} 0.3n {tedge} {tedge} {t4/2-tedge} {t4})
-Rclk  clk_src clk4 50
-Vrun  run_src 0 PULSE(0 {vdd} {trun} 100p 100p 1 2)
-Rrun  run_src run 1k
-Vhold hold_src 0 PULSE({vdd} 0 {trun} 100p 100p 1 2)
-Rhold hold_src hold 1k
+* ------------------------------------------------------------------------------
+* Supply, clock, run and hold
+* ------------------------------------------------------------------------------
 
-* generator and both filters
+vdds  vdds     0  {vdd}
+vclk  clk_src  0  pulse(0 {vdd} 0.3n {tedge} {tedge} {t4/2-tedge} {t4})
+rclk  clk_src  clk4  50
+vrun  run_src  0  pulse(0 {vdd} {trun} 100p 100p 1 2)
+rrun  run_src  run  1k
+vhold hold_src 0  pulse({vdd} 0 {trun} 100p 100p 1 2)
+rhold hold_src hold 1k
+
+* ------------------------------------------------------------------------------
+* Strip without its header and sequencer
+* ------------------------------------------------------------------------------
+
+rsrc  0    ant    50
+cext  ant  rf_in  100p
+xbias vdds 0 nbias pbias vcm bias
+xlnta rf_in rf hold nbias pbias vdds 0 lnta
 xph   clk4 run p1 p2 p3 p4 r1 r2 r3 r4 clk_seq smp vdds 0 phases
 xs    rf p1 p2 p3 p4 r1 r2 r3 r4 hold i1p i1n q1p q1n 0 sampler
-xc    i2p i2n q2p q2n r1 r2 r3 r4 hold 0 csbpf
-Csmp  smp 0 20f
-Cseq  clk_seq 0 10f
-
-* lnta output resistance through its coupling capacitor
-Cout  rf rf_lnta 5p
-Rout  rf_lnta 0 8.6k
+xgm   i1p i1n q1p q1n i2p i2n q2p q2n hold nbias pbias vrest vdds 0 gm_if
+xc    i2p i2n q2p q2n r1 r2 r3 r4 hold vrest 0 csbpf
+csmp  smp 0 20f
+cseq  clk_seq 0 10f
 
 * next ADC on each output
-Xadc1 i2p 0 cap_cmim w=18.26u l=18.26u
-Xadc2 i2n 0 cap_cmim w=18.26u l=18.26u
-Xadc3 q2p 0 cap_cmim w=18.26u l=18.26u
-Xadc4 q2n 0 cap_cmim w=18.26u l=18.26u
+xadc1 i2p 0 cap_cmim w=18.26u l=18.26u
+xadc2 i2n 0 cap_cmim w=18.26u l=18.26u
+xadc3 q2p 0 cap_cmim w=18.26u l=18.26u
+xadc4 q2n 0 cap_cmim w=18.26u l=18.26u
 
-* Charge step into the I pair only (about 25 fC each way, through 1 kohm).
-* Equal capacitors hang on the Q pair, so the four branches stay alike.
-Vkp   kick_p 0 PULSE(0 {vdd} {tkick} 50p 50p 1 2)
-Vkn   kick_n 0 PULSE({vdd} 0 {tkick} 50p 50p 1 2)
-Rkp   kick_p kp 1k
-Rkn   kick_n kn 1k
-Rkq   kq 0 1k
-Xkip  kp i1p cap_cmim w=3.65u l=3.65u
-Xkin  kn i1n cap_cmim w=3.65u l=3.65u
-Xkqp  kq q1p cap_cmim w=3.65u l=3.65u
-Xkqn  kq q1n cap_cmim w=3.65u l=3.65u
+* ------------------------------------------------------------------------------
+* Charge step
+* ------------------------------------------------------------------------------
+* 100 fC out of one node of the I pair and into the other, by current pulses
+* that do not load the filter. The step waits until lnta and gm_if have
+* released their late precharge, about 45 ns after hold at ss_cold.
 
-.option reltol=1e-4 method=gear
-.tran 5p 64n 0 20p
+ikp   i1p 0 pulse(0 {kick*100u} {tkick} 50p 50p 0.95n 1)
+ikn   0 i1n pulse(0 {kick*100u} {tkick} 50p 50p 0.95n 1)
+
+.option reltol=1e-4
 .save v(i1p) v(i1n) v(q1p) v(q1n) v(smp)
 
 .control
+* The operating point of the strip in hold needs a pseudo-transient: with
+* ngspice's default of 100 ns steps over 10 us it stopped on a step too small
+* at ss_cold, and 20 ns left the gm_if outputs 0.1 V off their rest.
+optran 1 1 1 1n 2u 0
 set num_threads=1
-run
-let zi  = v(i1p) - v(i1n)
-let zq  = v(q1p) - v(q1n)
-let smp = v(smp)
 set wr_singlescale
 set wr_vecnames
-wrdata pole.dat zi zq smp
-* ngspice time and counts of the run, read by measure/cputime.py
+
+* The same run without the step gives the settling of the blocks around the
+* filter, which pole.py subtracts.
+foreach record pole base
+  tran 5p 82n 0 50p
+  let zi1 = v(i1p) - v(i1n)
+  let zq1 = v(q1p) - v(q1n)
+  let smp = v(smp)
+  wrdata {$record}.dat zi1 zq1 smp
+  rusage tranpoints
+  rusage traniter
+  alterparam kick = 0
+  reset
+end
+* ngspice time of both runs, read by measure/cputime.py
 rusage totalcputime
-rusage tranpoints
-rusage traniter
 quit
 .endc
 .end

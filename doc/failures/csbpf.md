@@ -2,12 +2,13 @@
 
 ## 1. Design
 
-csbpf is the rotation half of the sampler on the CH2 nodes i2p, q2p, i2n and q2n. Each branch holds CH2, 9
-units of cap_cmim 5.8 um x 5.8 um with the bottom plate on vss, and the 500 fF input of the next ADC completes
-it outside the block. Four rotating capacitors of 9 units sit on i2p, q2p, i2n and q2n during r1 and move
-one branch on at every r step through 2.5 um switches, top plate rotating as in the sampler. Eight 1 um
-switches short the history and rotating nodes to vss while hold is high. The block has 24 MOS devices, 72
-unit capacitors and 12 estimated wire loads. The unit counts raise the gain of the slow corners (chain.md).
+csbpf is the rotation half of the sampler on the CH2 nodes i2p, q2p, i2n and q2n. Each branch holds CH2, 7
+units of cap_cmim 5.8 um x 5.8 um with the bottom plate on vss, and the 500 fF input of the next ADC and the
+gm_if output (about 150 fF, gm_if_cout_ff) complete it outside the block. Four rotating capacitors of 9
+units sit on i2p, q2p, i2n and q2n during r1 and move one branch on at every r step through 2.5 um
+switches, top plate rotating as in the sampler. Eight 1 um switches tie the history and rotating nodes to
+vrest while hold is high, so that the outputs swing about 0.27 vdds and never below vss (chain.md, section
+4.3). The block has 24 MOS devices, 64 unit capacitors and 12 estimated wire loads, because it is not drawn.
 
 ## 2. Failures met and their fixes
 
@@ -19,17 +20,32 @@ The table lists each failure with its cause and the fix.
 
 ## 3. Figures
 
-The csbpf_pole figures of the present circuit come from `signoff sim` at each corner on 2026-12-20, with
-lambda recomputed by the present measure/pole.py from the same runs. With the 500 fF load CH2 is 18.9 units
-of 5.8 um, and the drawn pole then has a magnitude of 0.7504 and an angle of 25.46 degrees (30.69 MHz).
+csbpf_pole drives the strip's own sampler, gm_if, csbpf and ADC load from ideal complex current tones into
+the CH1 nodes at 0.75, 1 and 1.25 fIF, and reads the transfer from z1 to z2 over four IF periods; the
+parabola through the three gains gives the second stage's centre. The figures come from `signoff sim
+signoff/strip.toml csbpf_pole --corner C --samples 0` on 2026-12-20 (build/signoff/m7_stage).
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |--------|----|---------|--------|--------|
-| pole_mag | 0.7077 | 0.7112 | 0.7110 | 0.7019 |
-| pole_angle_deg | 25.46 | 25.49 | 25.54 | 25.48 |
-| centre_mhz | 30.69 | 30.73 | 30.78 | 30.71 |
-| lambda | 0.057 | 0.052 | 0.052 | 0.065 |
+| filter2_centre_mhz | 28.72 | 28.14 | 29.17 | 28.74 |
+| stage_gain_db | 23.81 | 21.30 | 20.36 | 24.08 |
+| filter1_tone_centre_mhz (a record) | 27.14 | 28.17 | 28.09 | 26.27 |
 
-The bench puts 27 kohm through 5 pF on every CH2 node for the gm_if output. The second filter peaks 13 %
-above 27.12 MHz, and the first filter below it, so that the chain centre lands near 27.12 MHz. The leak
-share at ff_hot misses the gm-cell target of 0.06 and stands in signoff/pending.
+The second filter sits above the first (sampler_pole: 27.24 MHz at tt, sampler.md), so that the strip's
+centre lands on 27.12 MHz at tt and stays inside 25.764 to 28.476 MHz where the first filter is lowest, at
+ff_hot (25.97 MHz, chain.md section 4.4). Its own centre leaves the 5 % window at ss_hot (29.17 MHz) and
+ff_hot (28.74 MHz). The attempts on the history counts:
+
+| CH2:CR2 units | run | filter2 centre | strip centre | kept |
+|---------------|-----|----------------|--------------|------|
+| 9:9, first cut, 27 kohm and 5 pF stand-in load | csbpf_pole of the first cut | 30.69 MHz at tt | 27.24 MHz at tt | no |
+| 6:9 | h2_C_chain | not run | 24.33 MHz at ff_hot | no |
+| 8:9 | m5_ss_hot_stage, m5_ff_hot_chain | 28.09 MHz at ss_hot | 25.62 MHz at ff_hot | no |
+| 7:9, the schematic | m7_stage, m7_C_chain | 28.72 MHz at tt, 29.17 MHz at ss_hot | 27.32 MHz at tt, 25.97 MHz at ff_hot | yes |
+
+A filter 2 low enough for ss_hot takes the strip's centre out of its row at ff_hot, because the two
+filters' spreads over the corners do not track: the first filter is pulled down at ff_hot by the lower
+LNTA output resistance. The miss stands in signoff/pending. At the crossings with the high supply and the slow passives the
+stage's centre moves higher still, to 32.10 MHz at ff_hot_wcs and above 33.9 MHz at ss_cold_hv
+(doc/crossed_corners.md). The leak share of the gm-cell stage at ff_hot
+(gm_if_lambda 0.075 against 0.06, gm_if.md) also stands there.

@@ -3,10 +3,14 @@
 ## 1. Design
 
 Four cascoded split-gate inverters (L = 0.2 um) take the CH1 nodes through 0.66 pF and drive the CH2 nodes
-through 1 pF. The pairs are inverting and alike for I and Q: i1p to i2p, i1n to i2n, q1p to q2p and q1n to
-q2n. A 1/2 replica sets the PMOS gate voltage vp, and a trim PMOS in every inverter, filtered by Rfb and
-Mct, holds its output at vcm (0.45 vdds). The replica and the diode that sets vn run at twice the current
-of the first cut, because in hold they charge the four gate nodes of their kind.
+through 2 pF. The pairs are inverting and alike for I and Q: i1p to i2p, i1n to i2n, q1p to q2p and q1n to
+q2n. A 1/2 replica sets the PMOS gate voltage vp. The trim of every inverter is split in two. One
+(Mpt, 10 um) follows its own output through Rfb and Cf (0.11 pF), the DC loop of the first cut made faster.
+The other (Mtc, 5 um) follows the common mode of its pair, sensed on cmi or cmq by Rs (1 Mohm) and Cs
+(80 fF), and Cf has its foot on that node too, so the common mode of a pair is held by a loop of a few tens of nanoseconds
+while the differential signal sees only the slow loop. The replica and the diode that sets vn run at
+twice the current of the first cut, because in hold they charge the four gate nodes of their kind. The
+hold-level divider has a tap, vrest, at about 0.27 vdds, on which the second filter rests in hold.
 
 The output is a high-gain node. A step of 1 mV on an NMOS gate moves the settled output by about 11 mV,
 because the trim device (0.23 mS at tt) must make up a current that the NMOS (2.5 mS) changes. The gates
@@ -74,41 +78,80 @@ ngspice runs of the block with the real bias at the corner named.
 | 10 | vp was still 3 mV high when hold fell at ss_cold, gpip stayed 1.5 mV high after the release, and the output settled 13 mV off | the replica drives the four PMOS gates (2.6 pF) in hold with 40 uA, and the vn diode the four NMOS gates with 40 uA | replica at 1/2 of an inverter instead of 1/4, vn branch (Mbb1, Mdb1) at twice the current |
 | 11 | gm_if_gm_ms fell by 2 % at tt with the hold switches and dummies on the gate nodes | more capacitance beside the input coupling capacitors | Ccn and Ccp 21 um instead of 20 um |
 
-## 4. Block figures
+## 4. Common mode of the outputs after the wake
+
+In the first cut the common mode of each output pair was set by the slow trim loops alone. A run of the
+chain at ss_cold with the internal nodes saved (`signoff sim`, schematic, 2026-12-20) showed the cause of
+the slow second-stage settling. After hold the LNTA output oi drifted up by about 31 mV over 150 ns, which
+Cout carries into rf and every CH1 node (2.5 mV of common mode). The gm_if gates followed it through their
+coupling capacitors and returned only over the 0.7 us of the gate bias, and the outputs of all four
+inverters fell together by 0.18 V before the trim loops brought them back over 400 ns. With the outputs
+near 0.3 V the NMOS cascodes left saturation, so the gain of the second stage climbed through the
+reference window (gain_drift_db 0.22 dB). The second filter rested on vss and followed the output common
+mode through Coip, so its nodes went 80 mV below vss in the same run.
+
+The table gives the chain at ss_cold for the variants that were tried (`signoff sim`, schematic sampler
+without wire loads unless named, passband tones 1 mV in the first three rows).
+
+| variant | gain_db | settle_ns | gain_drift_db | kept |
+|---------|---------|-----------|---------------|------|
+| first cut | 31.83 | 252.7 | 0.219 | no |
+| A: a common-mode trim of 8 um per inverter on the sensed pair common mode, own trim 2 um | 31.71 | 151.3 | 0.035 | no, 0.13 V of differential offset between oip and oin |
+| B: Cf on the common-mode node in place of Mct, Rs 500 kohm | 31.50 | 149.0 | 0.038 | no, Rs loaded the output |
+| C: B without Rs, extracted sampler | 31.03 | 149.0 | 0.039 | no, the loops deck found no DC level for cmi |
+| C, the second filter resting at 0.27 vdds, 2 mV tones, reference window ending at 410 ns | not printed | | 0.101 | no, the output common mode still crept with the slow trim loop, and chain.py refused the reference |
+| D: C with a 5 um common-mode trim (Mtc) beside a 5 um own trim and Rs of 1 Mohm | 32.25 | 146.7 | 0.059 | yes |
+| D with Coip 2 pF and the filter sizes of the schematic | 32.68 | 146.7 | 0.052 | yes, but one tt mismatch sample drifted by 0.148 dB |
+| D with vhold at 0.46 vdds | 32.65 | 146.7 | 0.050 | yes, the same sample drifted by 0.139 dB |
+| E: D with the own trim Mpt at 10 um and Cf at 8.5 um, the schematic | 32.77 | 146.7 | 0.077 | yes, all six tt samples within 0.079 dB |
+
+In the drifting sample the outputs of one pair split by 0.23 V of mismatch offset when the late switch
+released the trim gates, and the own trim loops took it back with a time constant of about 340 ns. E
+doubles the loop gain of each own trim and shortens its time constant; chain.md (section 4.1) gives the
+parameter edits that were compared on that sample.
+
+## 5. Block figures
 
 The table compares the gm_if_ac figures of the first cut (direct ngspice runs of the first-cut netlist)
-with this revision (signoff sim at each corner).
+with the present circuit (`signoff sim signoff/strip.toml gm_if_ac --corner C --samples 0`, run folder
+build/signoff/m7_ac, 2026-12-20). The present bench drives the I pair differentially and reads both
+outputs in antiphase, so its output resistance and capacitance are those of one output with the common-mode
+loop holding.
 
 | gm_if_ac | tt | ss_cold | ss_hot | ff_hot |
 |----------|----|---------|--------|--------|
 | gm_if_gm_ms, first cut | 3.19 | 2.63 | 2.41 | 3.50 |
-| gm_if_gm_ms, this revision | 3.20 | 2.64 | 2.41 | 3.51 |
+| gm_if_gm_ms, present | 3.27 | 2.66 | 2.46 | 3.68 |
+| gm_if_rout_kohm, present | 52.0 | 76.7 | 43.0 | 20.6 |
 | gm_if_lambda, first cut | 0.0327 | 0.0246 | 0.0406 | 0.0565 |
-| gm_if_lambda, this revision | 0.0324 | 0.0243 | 0.0396 | 0.0560 |
-| gm_if_rout_kohm, this revision | 47.5 | 63.2 | 38.8 | 27.4 |
+| gm_if_lambda, present | 0.0296 | 0.0200 | 0.0357 | 0.0747 |
 | gm_if_input_lambda, first cut | 0.0046 | 0.0031 | 0.0040 | 0.0091 |
-| gm_if_input_lambda, this revision | 0.0046 | 0.0031 | 0.0040 | 0.0095 |
+| gm_if_input_lambda, present | 0.0029 | 0.0018 | 0.0026 | 0.0083 |
 | gm_if_cin_ff, first cut | 148 | 147 | 146 | 158 |
-| gm_if_cin_ff, this revision | 160 | 157 | 158 | 170 |
+| gm_if_cin_ff, present | 154 | 154 | 153 | 160 |
+| gm_if_cout_ff, present | 149 | 161 | 168 | 191 |
 | gm_if_mw, first cut | 1.36 | 0.75 | 1.03 | 2.39 |
-| gm_if_mw, this revision | 1.50 | 0.82 | 1.14 | 2.63 |
+| gm_if_mw, present | 1.50 | 0.82 | 1.15 | 2.64 |
 
-The extra 0.14 mW at tt is the replica and the vn branch at twice their former current. The hold-level divider draws about
-0.6 mA, but only while hold is high.
+The extra 0.14 mW at tt is the replica and the vn branch at twice their former current. The trim device
+Mpt at 10 um (section 4) lifts each output's DC level from 0.545 to 0.598 V at tt and from 0.624 to 0.700 V at
+ff_hot (gm_if_ac with the node voltages printed, build/signoff/m7_gmac2), which costs output resistance at
+ff_hot (26.9 to 20.6 kohm) and raises the leak share there; rejection at ff_hot stays at 47.81 dB (chain.md,
+section 4.4). The hold-level
+divider draws about 0.6 mA, but only while hold is high.
 
-## 5. Open figures
+## 6. Open figures
 
 The transconductance at ss_hot misses the target of 1.5 dB from tt because the reference gm falls there
 (bias.md, section 4). The figures are in the table.
 
 | bench | tt | ss_cold | ss_hot | ff_hot |
 |-------|----|---------|--------|--------|
-| gm_if_ac, gm_if_gm_ms | 3.20 | 2.64 | 2.41 | 3.51 |
-| difference from tt | | -1.7 dB | -2.5 dB | +0.8 dB |
+| gm_if_ac, gm_if_gm_ms | 3.27 | 2.66 | 2.46 | 3.68 |
+| difference from tt | | -1.8 dB | -2.5 dB | +1.0 dB |
 
-The input capacitance seen from each CH1 node is 160 fF at tt, 7.3 % of CH1, against 148 fF in the first
-cut. The dummies on the gate nodes add most of the difference. The capacitance adds to CH1 and lowers the
-first filter's CR/CH by about the same share.
+The input capacitance seen from each CH1 node is 154 fF at tt, about 9 % of CH1 (20 units of 7.05 um), and
+the first filter's unit counts are set with it (sampler.md, section 1).
 
 The wake figure was reached in steps. The table gives gm_if_settle_ns of each attempt (frontend_wake, direct
 ngspice runs unless named) and why the rejected ones were dropped.

@@ -35,15 +35,16 @@ direct ngspice runs of phases with the real sampler and csbpf as loads, at the c
 
 ## 3. Open figures
 
-The phases_timing figures from `signoff sim` at each corner are in the table.
+The phases_timing figures of the present strip (second filter at 7:9 units resting on vrest) come from
+`signoff sim signoff/strip.toml phases_timing --corner C --samples 0` on 2026-12-20 (build/signoff/m6_blocks).
 
 | figure | tt | ss_cold | ss_hot | ff_hot | target |
 |--------|----|---------|--------|--------|--------|
-| phases_gap_ps | 31.4 | 46.2 | 51.4 | 15.4 | 20 to 60 |
-| phases_rise_ps | 41.3 | 57.5 | 64.8 | 34.8 | about 50 at ss_cold |
+| phases_gap_ps | 30.5 | 48.8 | 53.2 | 18.2 | 20 to 60 |
+| phases_rise_ps | 42.9 | 59.8 | 65.9 | 37.1 | about 50 at ss_cold |
 | clk_seq_mhz | 108.48 | 108.48 | 108.48 | 108.48 | 108.48 |
-| smp_to_r_ps | 756 | 874 | 868 | 717 | at least 500 |
-| phases_mw | 0.61 | 0.48 | 0.49 | 0.74 | about 2.5 at tt |
+| smp_to_r_ps | 757 | 875 | 868 | 718 | at least 500 |
+| phases_mw | 0.65 | 0.51 | 0.52 | 0.78 | about 2.5 at tt |
 
 The start-up order was also checked with run rising 1.2, 3.5, 5.8 and 8.1 ns after 12.37 ns (a whole rotation
 cycle) at tt, ss_cold and ff_hot, with the checks of the phases_timing deck: no output pulsed before run and
