@@ -29,6 +29,7 @@ The table lists each failure with its cause and the fix.
 | 5 | the same step with reltol 1e-3 and a 100 ps step ceiling read 26.95 MHz at tt against 27.30 MHz | the difference of two runs needs the accuracy of each | reltol 1e-4, 50 ps ceiling |
 | 6 | starting from an operating point with hold low read 26.69 MHz at tt | the operating point failed and ngspice fell back to a transient one, which left the phase dividers and the bias in a state of their own | the bench starts from the hold state, as the strip does |
 | 7 | the bench at ss_cold stopped before its first time point | the strip's operating point in hold failed in gmin and source stepping, and ngspice's pseudo-transient of 100 ns steps stopped on a step too small (clk4); 20 ns of 100 ps steps left the gm_if outputs 0.1 V off their rest | `optran 1 1 1 1n 2u 0`, with which the same deck settles every node (csbpf_pole likewise) |
+| 8 | `signoff run signoff/sampler.toml` failed filter1_centre as "met on the schematic", though the sampler was extracted | the configuration listed bias, lnta, phases, gm_if and csbpf as cells with no layout, and signoff holds a row to the schematic until every listed cell is drawn | sampler is the one cell of signoff/sampler.toml, and the netlists around it come in through [spice] include; the same four corners then passed on the extracted core (build/signoff/samp, 2026-12-20) |
 
 ## 3. Figures
 
