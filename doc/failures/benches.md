@@ -100,7 +100,9 @@ which the faster wake allows: the reference window of four IF periods ends at 41
 after the slowest settle_ns of the corners. Attempt 8 ran with seven other runs on the eight cores (build/signoff/m7_tt_mm, 2026-12-20); the chain at
 ss_cold, ss_hot and ff_hot took 556, 463 and 658 s in the same batch. With ten runs on the eight cores the
 last three tt samples of that batch took 955 to 1006 s for the same 31000 to 31700 points, which is why
-each attempt is judged on the points.
+each attempt is judged on the points. In `.ci/run` on a clean clone of c05a2c1 (2026-12-20) the chain at tt
+took 747 s and the ten chain runs 636 to 807 s, and all benches 205.8 min of ngspice time, against 12 and
+200 CPU-min; the miss stands in signoff/pending.
 
 A leaner phase generator was also started: the same dividers and phase logic in 127 MOS in place of 182,
 with a chain at tt of 37.41 dB, 27.19 MHz and 49.88 dB on the first-cut strip. Its answer to a run edge near
