@@ -17,16 +17,6 @@
 .param fif='fclk/64'
 
 * ------------------------------------------------------------------------------
-* Supply, enable and clock
-* ------------------------------------------------------------------------------
-
-vdd      vdd     0       {vdd}
-ven      en_src  0       pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
-ren      en_src  en      50
-vclk     clk_src 0       pulse(0 {vdd} {t_en} 60p 60p {0.5/fclk-60p} {1/fclk})
-rclk     clk_src clk4    50
-
-* ------------------------------------------------------------------------------
 * Antenna port
 * ------------------------------------------------------------------------------
 * The wanted tone runs alone until t_tones. A second transient from the
@@ -37,24 +27,9 @@ rclk     clk_src clk4    50
 vwant    rf_1    0       sin(0 {amp_wanted} {flo+fif})
 vlow     rf_2    rf_1    sin(0 {amp_tone} {flo+0.75*fif} {t_tones})
 vhigh    rf_3    rf_2    sin(0 {amp_tone} {flo+1.25*fif} {t_tones})
-vimage   rf_4    rf_3    sin(0 {amp_image} {3*flo+fif} {t_tones})
-rsource  rf_4    rf_5    50
-cblock   rf_5    rf_in   100p
+vimage   rf_src  rf_3    sin(0 {amp_image} {3*flo+fif} {t_tones})
 
-* ------------------------------------------------------------------------------
-* Strip and its load
-* ------------------------------------------------------------------------------
-
-xstrip rf_in clk4 en ready if_ip if_in if_qp if_qn if_clk vdd 0 poplar_strip
-
-* next ADC: 500 fF sampling capacitors and its clock input
-xload1 if_ip 0 cap_cmim w=18.26u l=18.26u
-xload2 if_in 0 cap_cmim w=18.26u l=18.26u
-xload3 if_qp 0 cap_cmim w=18.26u l=18.26u
-xload4 if_qn 0 cap_cmim w=18.26u l=18.26u
-cclock   if_clk  0       20f
-
-.option reltol=1e-3 klu
+.include strip_drive.spice
 
 * The run starts from zero (uic). After an operating point that needed gmin
 * stepping, the Icarus run behind d_cosim never answered en, so the strip

@@ -15,30 +15,12 @@
 .param fif='fclk/64'
 
 * ------------------------------------------------------------------------------
-* Supply, enable, clock and antenna port
+* Antenna port
 * ------------------------------------------------------------------------------
 
-vdd      vdd     0       {vdd}
-ven      en_src  0       pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
-ren      en_src  en      50
-vclk     clk_src 0       pulse(0 {vdd} {t_en} 60p 60p {0.5/fclk-60p} {1/fclk})
-rclk     clk_src clk4    50
-vwant    rf_1    0       sin(0 {amp_wanted} {flo+fif})
-rsource  rf_1    rf_2    50
-cblock   rf_2    rf_in   100p
+vwant    rf_src  0       sin(0 {amp_wanted} {flo+fif})
 
-* ------------------------------------------------------------------------------
-* Strip and its load
-* ------------------------------------------------------------------------------
-
-xstrip rf_in clk4 en ready if_ip if_in if_qp if_qn if_clk vdd 0 poplar_strip
-xload1 if_ip 0 cap_cmim w=18.26u l=18.26u
-xload2 if_in 0 cap_cmim w=18.26u l=18.26u
-xload3 if_qp 0 cap_cmim w=18.26u l=18.26u
-xload4 if_qn 0 cap_cmim w=18.26u l=18.26u
-cclock   if_clk  0       20f
-
-.option reltol=1e-3 klu
+.include strip_drive.spice
 
 .control
 set num_threads=1

@@ -13,7 +13,8 @@ The plan was reviewed against the specification by working concrete cases
 through it. Findings R1 to R11 come from the first review of the plan, and
 S1 to S3 from a second reading of it. Q1 to Q7 come from the review of the
 first cut, read from its netlists, its records and a clean-clone CI run, and
-from a reading of the revised filter sizing. Each row gives the failing case, its
+from a reading of the revised filter sizing, and Q8 from the mismatch run of
+the chain at ss_hot. Each row gives the failing case, its
 severity, the fix that the design carries (or the reason for none) and the test
 or run that covers it. Severity is high where a limit fails, medium where the
 case removes the margin or makes a bench misread, and low where it only affects
@@ -212,3 +213,15 @@ a record.
        recorded run.
      - ``make mismatch``; its figures are in README.md and
        doc/failures/chain.md.
+   * - Q8
+     - The mismatch samples that fell below 30 dB at ss_hot lost gain in
+       both stages: the 4 um M1 of the bias reference (5.4 mV of Vth
+       mismatch) moved the strip's supply current by 6.1 % (one standard
+       deviation over 24 seeds at ss_hot).
+     - medium
+     - The bias core is four times wider at the same current density
+       (M1 16 um, Rs 500 ohm, 232 uA a branch), which halves the spread of
+       nbias.
+     - ``make mismatch`` at ss_hot and ff_hot; the 24-seed operating-point
+       spread and the direct chain runs are in doc/failures/bias.md,
+       section 5.

@@ -14,29 +14,29 @@ C {opin.sym} -400 -520 0 0 {name=p3 lab=nbias}
 C {opin.sym} -400 -480 0 0 {name=p4 lab=pbias}
 C {opin.sym} -400 -440 0 0 {name=p5 lab=vcm}
 T {Constant-gm core} -60 -690 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=M1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=nbias}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=nbias}
 C {lab_pin.sym} 20 -570 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vss}
-T {same L and density as the signal NMOS} 70 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -430 0 0 {name=M2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same L and density as the signal NMOS; 16 um, as the Vth mismatch of a 4 um M1 set most of the current spread of every block} 70 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -430 0 0 {name=M2 l=0.13u w=128u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -460 0 1 {name=l5 lab=pbias}
 C {lab_pin.sym} -20 -430 0 0 {name=l6 lab=nbias}
 C {lab_pin.sym} 20 -400 0 1 {name=l7 lab=ns}
 C {lab_pin.sym} 20 -430 0 1 {name=l8 lab=vss}
 T {K = 8 units of M1} 70 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -260 0 0 {name=Rs w=1u l=7.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -260 0 0 {name=Rs w=4u l=7.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -290 0 1 {name=l9 lab=ns}
 C {lab_pin.sym} 0 -230 0 1 {name=l10 lab=vss}
-T {2 kohm sets 58 uA and gm1 0.6 mS} 70 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -90 0 0 {name=M3 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {500 ohm sets 232 uA and gm1 2.4 mS} 70 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -90 0 0 {name=M3 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -60 0 1 {name=l11 lab=pbias}
 C {lab_pin.sym} -20 -90 0 0 {name=l12 lab=pbias}
 C {lab_pin.sym} 20 -120 0 1 {name=l13 lab=vdds}
 C {lab_pin.sym} 20 -90 0 1 {name=l14 lab=vdds}
 T {long L for a flat mirror ratio} 70 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=M4 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=M4 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 110 0 1 {name=l15 lab=nbias}
 C {lab_pin.sym} -20 80 0 0 {name=l16 lab=pbias}
 C {lab_pin.sym} 20 50 0 1 {name=l17 lab=vdds}

@@ -50,8 +50,8 @@ The ports of the macro are listed in the table below.
 
 ## 2. Results
 
-The figures below are simulated on transistors with `signoff sim` on 2026-12-20, each from the run folder
-under build/signoff named in its row (C stands for the corner). Extracted figures simulate the strip with the
+The figures below are simulated on transistors with `signoff sim` on 2026-12-20 and 2026-12-21, each from
+the run folder under build/signoff named in its row. Extracted figures simulate the strip with the
 sampler's drawn layout (layout/sampler.tcl) and the wiring capacitance that signoff extracts from it, which
 is what the chain and every other row of signoff/strip.toml simulate. Schematic figures simulate the same
 strip with `--schematic`, where the sampler has no wiring at all. The other blocks are not drawn and carry
@@ -60,57 +60,57 @@ design targets behind them are in doc/design_review.rst.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | run |
 |-----|-------|----|---------|--------|--------|-----|
-| conversion gain (dB), extracted | at least 30 | 38.00 | 32.77 | 30.94 | 40.21 | m7_C_chain, m7_tt_mm |
-| conversion gain (dB), schematic | at least 30 | refused | 33.57 | 31.72 | 41.08 | s7_C_chain |
-| passband centre (MHz), extracted | 25.764 to 28.476 | 27.32 | 27.42 | 27.51 | 25.97 | m7_C_chain |
-| passband centre (MHz), schematic | 25.764 to 28.476 | refused | 27.00 | 27.16 | 25.38 | s7_C_chain |
-| rejection at 3fLO + fIF (dB), extracted | at least 45 | 48.83 | 49.51 | 53.11 | 47.81 | m7_C_chain |
-| rejection at 3fLO + fIF (dB), schematic | at least 45 | refused | 49.44 | 53.20 | 47.75 | s7_C_chain |
-| settling after en (ns), extracted | at most 250 | 161.6 | 146.7 | 158.8 | 148.2 | m7_C_chain |
-| settling after en (ns), schematic | at most 250 | refused | 149.0 | 161.1 | 150.5 | s7_C_chain |
-| gain drift over the reference window (dB), extracted | within 0.1 (chain.py) | -0.001 | 0.077 | 0.016 | -0.032 | m7_C_chain |
-| lowest, highest output node (V), extracted | above 0 | 0.088, 0.587 | 0.133, 0.409 | 0.187, 0.409 | 0.100, 0.682 | m7_C_chain |
-| first filter's own centre (MHz), extracted | 25.764 to 28.476 | 27.24 | 28.32 | 28.20 | 25.95 | m7_pole |
-| first filter's own centre (MHz), schematic | 25.764 to 28.476 | 26.25 | 27.33 | 27.21 | 24.92 | s7_pole |
-| second stage's centre (MHz), extracted | a design target of 25.764 to 28.476 | 28.72 | 28.14 | 29.17 | 28.74 | m7_stage |
-| strip centre less the first filter's own centre (MHz), extracted | a record | +0.07 | -0.89 | -0.69 | +0.02 | m7_C_chain, m7_pole |
+| conversion gain (dB), extracted | at least 30 | 37.83 | 32.57 | 30.80 | 40.12 | b4_mm, b4_ssc |
+| conversion gain (dB), schematic | at least 30 | 38.65 | 33.37 | 31.58 | 40.99 | b4_sch |
+| passband centre (MHz), extracted | 25.764 to 28.476 | 27.42 | 27.49 | 27.51 | 26.02 | b4_mm, b4_ssc |
+| passband centre (MHz), schematic | 25.764 to 28.476 | 26.92 | 27.08 | 27.16 | 25.43 | b4_sch |
+| rejection at 3fLO + fIF (dB), extracted | at least 45 | 48.73 | 49.55 | 53.16 | 47.87 | b4_mm, b4_ssc |
+| rejection at 3fLO + fIF (dB), schematic | at least 45 | 49.06 | 49.50 | 53.24 | 47.84 | b4_sch |
+| settling after en (ns), extracted | at most 250 | 161.6 | 146.7 | 158.8 | 150.5 | b4_mm, b4_ssc |
+| settling after en (ns), schematic | at most 250 | 161.6 | 146.7 | 158.8 | 150.5 | b4_sch |
+| gain drift over the reference window (dB), extracted | within 0.1 (chain.py) | -0.035 | 0.075 | 0.017 | -0.032 | b4_mm, b4_ssc |
+| lowest, highest output node (V), extracted | above 0 | 0.093, 0.582 | 0.132, 0.402 | 0.190, 0.408 | 0.103, 0.681 | b4_mm, b4_ssc |
+| first filter's own centre (MHz), extracted | 25.764 to 28.476 | 27.28 | 28.31 | 28.21 | 26.01 | b4_poles |
+| first filter's own centre (MHz), schematic | 25.764 to 28.476 | 26.29 | 27.33 | 27.22 | 24.98 | b4_spole |
+| second stage's centre (MHz), extracted | a design target of 25.764 to 28.476 | 28.76 | 28.20 | 29.21 | 28.77 | b4_poles |
+| strip centre less the first filter's own centre (MHz), extracted | a record | +0.14 | -0.82 | -0.70 | +0.01 | b4_mm, b4_ssc, b4_poles |
 
-The schematic strip at tt was refused by chain.py: its gain moved by 0.104 dB over the reference window
-(38.94, 38.75, 38.79 and 38.87 dB over the four IF periods), with the first filter's gain moving by 0.2 dB
-from one period to the next; the extracted strip, which the rows judge, reads -0.001 dB there. Without
-its wiring the sampler loses the coupling between each CR1 line and the CH1 units beside it, which raises
-the effective CR1 (doc/failures/sampler.md, section 4), so the schematic strip centres 0.4 to 0.6 MHz lower
-and misses the centre row at ff_hot (25.38 MHz). The unit counts are sized for the drawn core, which the
-rows judge.
+Without its wiring the sampler loses the coupling between each CR1 line and the CH1 units beside it,
+which raises the effective CR1 (doc/failures/sampler.md, section 4), so the schematic strip centres 0.3 to
+0.6 MHz lower and misses the centre row at ff_hot (25.43 MHz). The unit counts are sized for the drawn
+core, which the rows judge. The schematic strip's gain at tt moves 0.094 dB over the reference window,
+just inside chain.py's 0.1 dB; with the earlier, smaller bias core it moved 0.104 dB and was refused.
 
 The mismatch runs draw six fixed-seed samples of the chain (seeds 1 to 6) with the extracted sampler. The
 tt run holds the rows gain_mismatch and rejection_mismatch; ss_hot and ff_hot are `make mismatch`.
 
-| six mismatch samples | limit | tt (m7_tt_mm) | ss_hot (mismatch_ss_hot) | ff_hot (mismatch_ff_hot) |
+| six mismatch samples | limit | tt (b4_mm) | ss_hot (b4_mm) | ff_hot (b4_mm) |
 |----------------------|-------|---------------|--------------------------|--------------------------|
-| gain (dB) | at least 30 | 35.29 to 38.51 | 28.15 to 31.31, and one refused | 39.35 to 40.15, and one refused |
-| rejection (dB) | at least 45 | 47.90 to 52.22 | 47.56 to 54.35 | 47.50 to 48.66 |
-| centre (MHz) | 25.764 to 28.476 | 27.16 to 27.58 | 27.07 to 27.73 | 25.64 to 26.79 |
+| gain (dB) | at least 30 | 35.94 to 38.66 | 28.81 to 31.53, and one refused | 39.55 to 40.12, and one refused |
+| rejection (dB) | at least 45 | 48.07 to 52.45 | 47.85 to 54.33 | 47.41 to 48.48 |
+| centre (MHz) | 25.764 to 28.476 | 27.18 to 27.54 | 27.11 to 27.70 | 25.58 to 26.69 |
 | settling (ns) | at most 250 | 159.2 to 163.9 | 159.4 to 163.4 | 148.2 to 152.9 |
-| gain drift (dB) | within 0.1 | -0.061 to 0.079 | -0.057 to 0.088, and 0.123 | -0.080 to 0.011, and -0.109 |
+| gain drift (dB) | within 0.1 | -0.029 to 0.074 | -0.062 to 0.088, and 0.136 | -0.081 to 0.011, and -0.105 |
 
-At ss_hot two samples fall below 30 dB of gain and at ff_hot one sample centres 0.12 MHz below the row, and
-at each hot corner one sample's gain still moves through the reference window; doc/failures/chain.md
-(section 4.5) gives every sample, and signoff/pending lists the misses. `make reference` runs the wanted
-tone alone for 2.1 us: its gain over the last four IF periods is 0.039 dB above the chain's reference
-window at ss_cold (reference_ss_cold), and -0.004 and 0.071 dB in the first two tt samples
-(reference_tt_mismatch), sample 1 being the slowest of the six to settle.
+At ss_hot one sample falls below 30 dB of gain (28.81 dB, 28.15 dB with the earlier bias core) and at
+ff_hot one sample centres 0.18 MHz below the row, and at each hot corner one sample's gain still moves
+through the reference window; doc/failures/chain.md (section 4.5) gives every sample, and signoff/pending
+lists the misses. `make reference` runs the wanted tone alone for 2.1 us. On the strip with the earlier
+bias core its gain over the last four IF periods was 0.039 dB above the chain's reference window at
+ss_cold (reference_ss_cold), and -0.004 and 0.071 dB in the first two tt samples
+(reference_tt_mismatch), sample 1 being the slowest of the six to settle; it was not run again with the
+wider core.
 
 The remaining rows are at the corners the specification sets for them.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | run |
 |-----|-------|----|---------|--------|--------|-----|
-| active power (mW) | at most 14 | 7.73 | | | | m7_power |
-| power-down current (uA) | at most 20 | | | | 9.63 | m7_sleep |
-| loop phase margin (deg), worst loop | at least 45 | 66.85 | 67.92 | 86.27 | 84.91 | m7_loops |
-| bias start-up error (%) | at most 2 | 0.41 | 0.52 | 0.41 | 0.02 | m7_startup |
-| in-band IIP3 (dBm), stretch | at least -15 | -24.4 | | | | m7_twotone |
-| noise figure (dB), estimate, stretch | at most 8 | 22.64 | 23.55 | 23.88 | 22.29 | m7_startup |
+| active power (mW) | at most 14 | 8.08 | | | | b4_tt |
+| power-down current (uA) | at most 20 | | | | 9.63 | b4_sleep |
+| loop phase margin (deg), worst loop | at least 45 | 66.49 | 67.68 | 85.88 | 84.13 | b4_ac |
+| bias start-up error (%) | at most 2 | 0.41 | 0.53 | 0.41 | 0.02 | b4_startup |
+| in-band IIP3 (dBm), stretch | at least -15 | -24.4 | | | | b4_tt |
+| noise figure (dB), estimate, stretch | at most 8 | 22.57 | 23.52 | 23.85 | 22.19 | b4_tt, b4_noise |
 
 The drawn sampler (doc/sampler_layout.png) passes the kit's DRC and matches its schematic in LVS
 (`signoff run signoff/sampler.toml`). The crossed corners of the specification's ranges are recorded in

@@ -104,7 +104,13 @@ each attempt is judged on the points. In `.ci/run` on a clean clone of c05a2c1 (
 took 747 s and the ten chain runs 636 to 807 s, and all benches 205.8 min of ngspice time, against 12 and
 200 CPU-min; the miss stands in signoff/pending.
 
-A leaner phase generator was also started: the same dividers and phase logic in 127 MOS in place of 182,
-with a chain at tt of 37.41 dB, 27.19 MHz and 49.88 dB on the first-cut strip. Its answer to a run edge near
-12.8 ns after the clock start at ss_cold (whether the first p1 window comes in the same cycle, and how wide
-it is) was still being examined when the work stopped, so it is not in the strip. phases keeps its 182 MOS.
+A leaner phase generator was built as attempt 9: the same dividers in 128 MOS in place of 182, each
+complement slave fed from its master through an inverter, decoders of one PMOS and two NMOS a phase, and
+one set latch with two supply headers in place of FE1, FE2 and the enb latch. Its phases_timing figures
+were no worse than the present block at the four and the five crossed corners, and the chain at tt gave
+38.08 dB, 27.27 MHz and 49.23 dB, but with 34493 time points and 141039 iterations against 32036 and
+127635, so the smaller block did not make the run cheaper on the counts that judge it. It also failed a
+start-up case: with run rising 12.835 ns after the clock start at ss_cold the set latch was still
+undecided when p1 began, the first p1 was a 0.52 V runt and p2 came first, because the latch has about
+one clk4 period to decide where FE1 and FE2 have most of a rotation cycle. It is not in the strip, and
+phases keeps its 182 MOS (runs lean_pt, lean_pt_x and lean_tt of that work, 2026-12-20).

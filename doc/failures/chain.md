@@ -130,11 +130,25 @@ The design target is 31 dB at every corner, 1 dB above the row. The attempts and
 | 4 | lnta output cascode diodes L 0.26 um (lnta_ac) | lc_C | gm -5.3 % | gm -6.5 % and Rout 7.8 kohm at ff_hot | no |
 | 5 | gm_if cascode bias resistors 18 and 24 um (gm_if_ac) | cas_18_C, cas_24_C | gm 1.96, 2.20 mS against 2.45 | | no |
 | 6 | trim device Mpt 10 um (section 4.1) | m7_ss_hot_chain | 30.94 dB | | yes |
+| 7 | bias core four times wider and Rs 6.9 um, about 8 % more current in every block (bias.md, section 5) | build/exp/cr/x4r_ssh, x4r_ffh | 31.82 dB | centre 25.58 MHz at ff_hot | no |
+| 8 | gm_if bias mirror Mbb1 36 um in place of 32 um, 12.5 % more gm_if current, with the wider bias core | build/exp/cr/g36_ssh, g36_ffh | 30.94 dB | centre 25.92 MHz at ff_hot | no |
+| 9 | lnta output cascodes and their replica at L 0.26 um and twice the width (lnta_ac) | build/exp/lr/c26_C | gm 2.93 mS against 2.81 | Rout 9.47 kohm against 9.15 at ff_hot, cout 133 fF against 74 | no |
+| 10 | lnta PMOS cascode gate raised, Rcpo 12 um in place of 14.9 um (lnta_ac) | build/exp/lr/rc12_C | gm 2.75 mS against 2.81 | Rout 9.90 kohm against 9.15 at ff_hot | no |
+| 11 | bias core four times wider at the same current density (bias.md, section 5) | b4_mm | 30.80 dB | centre 26.02 MHz at ff_hot | yes, for the mismatch samples |
 
 Attempts 2 and 3 show the conflict: a smaller CH2 raises the second stage's gain but pulls the centre at
 ff_hot, where the first filter already sits lowest. Attempts 4 and 5 lengthen the cascodes and lose gm at
-the slow corners, because the reference current does not rise with the longer devices. The 30.94 dB at
-ss_hot meets the row (30 dB) and misses the 31 dB target by 0.06 dB; it stays in signoff/pending.
+the slow corners, because the reference current does not rise with the longer devices. Attempt 7 buys the
+gain with current, and the lower LNTA output resistance at ff_hot pulls the first filter and the strip's
+centre below the row there. Attempt 8 shows that the second stage buys little: 12.5 % more gm_if current
+gives 0.14 dB at ss_hot and costs 0.10 MHz of centre at ff_hot, so the gain at ss_hot rests on lnta.
+Attempts 9 and 10 tried to lift lnta's output resistance at ff_hot, where the operating point of lnta_ac
+puts the PMOS cascode 33 mV into triode (output level 0.65 V at 1.32 V), while at ss_hot the main NMOS keeps
+only 19 mV above its saturation voltage. Neither moved the output resistance by more than 8 %, so the
+loss at ff_hot is not the cascodes alone. Attempt 9 also nearly doubles the capacitance that lnta hangs
+on the RF node, and attempt 10 costs 2 % of gm at ss_hot. The wider bias core of bias.md (section 5),
+kept for the mismatch samples, leaves 30.80 dB at ss_hot (build/signoff/b4_mm). That meets the row
+(30 dB) and misses the 31 dB target by 0.20 dB, and it stays in signoff/pending.
 
 ### 4.3 The second filter's rest level
 
@@ -147,45 +161,64 @@ run of m4 with 1 mV passband tones read the centre at 26.65 MHz against 26.25 MH
 
 ### 4.4 Present figures
 
-| chain (m7) | tt | ss_cold | ss_hot | ff_hot |
+The table gives the chain with the wider bias core on the extracted sampler (`signoff sim`, 2026-12-20,
+build/signoff/b4_mm for tt, ss_hot and ff_hot, b4_ssc for ss_cold), and below it the six tt samples of
+the same batch, which hold the rows gain_mismatch and rejection_mismatch.
+
+| chain (b4) | tt | ss_cold | ss_hot | ff_hot |
 |------------|----|---------|--------|--------|
-| gain_db | 38.00 | 32.77 | 30.94 | 40.21 |
-| centre_mhz | 27.32 | 27.42 | 27.51 | 25.97 |
-| reject_db | 48.83 | 49.51 | 53.11 | 47.81 |
-| settle_ns | 161.6 | 146.7 | 158.8 | 148.2 |
-| gain_drift_db | -0.001 | 0.077 | 0.016 | -0.032 |
-| gain_filter1_db | 13.62 | 10.31 | 9.58 | 15.39 |
-| out_min_v | 0.089 | 0.133 | 0.187 | 0.100 |
-| out_max_v | 0.587 | 0.409 | 0.409 | 0.682 |
+| gain_db | 37.83 | 32.57 | 30.80 | 40.12 |
+| centre_mhz | 27.42 | 27.49 | 27.51 | 26.02 |
+| reject_db | 48.73 | 49.55 | 53.16 | 47.87 |
+| settle_ns | 161.6 | 146.7 | 158.8 | 150.5 |
+| gain_drift_db | -0.035 | 0.075 | 0.017 | -0.032 |
+| gain_filter1_db | 13.51 | 10.20 | 9.49 | 15.32 |
+| out_min_v | 0.093 | 0.132 | 0.190 | 0.103 |
+| out_max_v | 0.582 | 0.402 | 0.408 | 0.681 |
+
+| tt sample | 1 | 2 | 3 | 4 | 5 | 6 |
+|-----------|---|---|---|---|---|---|
+| gain_db | 37.58 | 38.66 | 37.01 | 37.49 | 37.47 | 35.94 |
+| centre_mhz | 27.49 | 27.18 | 27.24 | 27.54 | 27.36 | 27.51 |
+| reject_db | 48.16 | 48.29 | 48.07 | 51.96 | 52.45 | 49.04 |
+| settle_ns | 163.9 | 159.2 | 159.3 | 163.3 | 163.3 | 159.3 |
+| gain_drift_db | -0.029 | 0.037 | -0.013 | 0.025 | 0.074 | 0.071 |
 
 ### 4.5 Mismatch where gain and rejection are worst
 
-`make mismatch` runs the same six fixed-seed samples of the chain at ss_hot and at ff_hot (run folders
-mismatch_ss_hot and mismatch_ff_hot). Two samples were refused by chain.py because their gain still moved
-through the reference window; for them the table gives the gain of the four one-IF-period windows read with
-the functions of measure/chain.py from the run's chain.dat.
+`make mismatch` runs the same six fixed-seed samples of the chain at ss_hot and at ff_hot. The table gives
+the run with the wider bias core (bias.md, section 5), made with `signoff sim` on 2026-12-20 in one batch
+with the tt samples (build/signoff/b4_mm). Two samples were refused by chain.py because their gain still
+moved through the reference window; for them the table gives the gain of the four one-IF-period windows
+of that window, read with the functions of measure/chain.py from the run's chain.dat.
 
 | sample | ss_hot gain_db | centre_mhz | reject_db | settle_ns | drift | ff_hot gain_db | centre_mhz | reject_db | settle_ns | drift |
 |--------|----------------|------------|-----------|-----------|-------|----------------|------------|-----------|-----------|-------|
-| nominal | 30.94 | 27.51 | 53.11 | 158.8 | 0.016 | 40.21 | 25.97 | 47.81 | 148.2 | -0.032 |
-| 1 | 29.23 | 27.69 | 54.00 | 163.4 | 0.017 | 39.72 | 26.76 | 48.57 | 152.8 | 0.011 |
-| 2 | 31.31 | 27.50 | 53.47 | 163.4 | 0.077 | 40.08 | 25.64 | 47.50 | 148.2 | -0.080 |
-| 3 | 30.55 | 27.07 | 47.56 | 159.4 | -0.057 | refused: 39.11, 39.04, 39.00, 38.93 | | | | -0.109 |
-| 4 | refused: 29.99, 30.14, 30.22, 30.28 | | | | 0.123 | 40.14 | 26.29 | 47.91 | 150.5 | -0.023 |
-| 5 | 31.28 | 27.38 | 48.82 | 161.7 | -0.013 | 40.15 | 25.96 | 47.80 | 152.9 | 0.009 |
-| 6 | 28.15 | 27.73 | 54.35 | 163.4 | 0.088 | FF6 |
+| nominal | 30.80 | 27.51 | 53.16 | 158.8 | 0.017 | 40.12 | 26.02 | 47.87 | 150.5 | -0.032 |
+| 1 | 30.51 | 27.65 | 53.66 | 163.4 | 0.013 | 40.12 | 26.46 | 48.13 | 152.8 | 0.011 |
+| 2 | 31.53 | 27.48 | 53.38 | 163.4 | 0.082 | 40.02 | 25.58 | 47.41 | 148.2 | -0.081 |
+| 3 | 30.16 | 27.11 | 47.85 | 159.4 | -0.062 | refused: 38.99, 38.95, 38.88, 38.85 | | | | -0.105 |
+| 4 | refused: 29.88, 29.98, 30.04, 30.09 | | | | 0.136 | 40.10 | 26.38 | 48.01 | 150.5 | -0.022 |
+| 5 | 30.25 | 27.45 | 49.18 | 161.7 | -0.013 | 39.91 | 26.30 | 48.14 | 152.9 | 0.009 |
+| 6 | 28.81 | 27.70 | 54.33 | 163.4 | 0.088 | 39.55 | 26.69 | 48.48 | 150.5 | -0.008 |
 
-Three things miss there. Samples 1 and 6 lose 1.7 and 2.8 dB of gain at ss_hot, as they lose 1.7 and 2.7 dB
-at tt, and fall below 30 dB; in both the first filter's gain (gain_filter1_db) carries about half of the
-loss, so the two stages lose together, which points to the bias that both share (nbias and pbias) rather
-than to one block; no run has separated it yet. Sample 2 puts the centre at ff_hot at 25.64 MHz, 0.12 MHz
-below the row, because the first filter's own pole already sits 0.18 MHz above the row's edge there
-(sampler.md, section 3). And in one sample at each hot corner the own trim loops of gm_if still move the
-gain by more than 0.1 dB over the reference window, at 0.123 and -0.109 dB. The rows of the specification
-hold the mismatch run at tt, where all six samples pass (section 4.1); these records stand in
-signoff/pending with their figures.
+With the first bias core (mismatch_ss_hot and mismatch_ff_hot, the m7 strip) the ss_hot gains were 30.94
+nominal and 29.23, 31.31, 30.55, refused, 31.28 and 28.15 dB, and the ff_hot centres 25.97 nominal and
+26.76, 25.64, refused, 26.29, 25.96 and 26.79. The wider core lifts the two low samples at
+ss_hot by 1.28 and 0.66 dB and pulls the high ones toward the nominal, and it costs 0.14 dB of nominal gain
+there, because the mirrored currents come out about 1 % lower with four fingers.
 
-`make reference` gave these figures (reference.py): the gain over the last four IF periods of a 2.1 us run
+Three things still miss. Sample 6 gives 28.81 dB at ss_hot: its bias draws M1 1.9 sigma low and M2 2.5
+sigma high in threshold (listed from the expanded netlist of that sample), so the reference still runs
+8.7 % low, and the current of every block with it. Sample 2 centres at ff_hot at 25.58 MHz, 0.18 MHz below
+the row, because the first filter's own pole already sits 0.19 MHz above the row's edge there (sampler.md,
+section 3). And in one sample at each hot corner the own trim loops of gm_if still move the gain by more
+than 0.1 dB over the reference window, at 0.136 and -0.105 dB. The rows of the specification hold the
+mismatch run at tt, where all six samples pass (section 4.4); these records stand in signoff/pending with
+their figures.
+
+`make reference` gave these figures (reference.py) on the strip with the first bias core, and was not run
+again with the wider one: the gain over the last four IF periods of a 2.1 us run
 against the gain over the chain's reference window in the same run.
 
 | run | reference_gain_db | chain_window_gain_db | reference_offset_db |

@@ -23,18 +23,19 @@ The table lists each failure with its cause and the fix.
 csbpf_pole drives the strip's own sampler, gm_if, csbpf and ADC load from ideal complex current tones into
 the CH1 nodes at 0.75, 1 and 1.25 fIF, and reads the transfer from z1 to z2 over four IF periods; the
 parabola through the three gains gives the second stage's centre. The figures come from `signoff sim
-signoff/strip.toml csbpf_pole --corner C --samples 0` on 2026-12-20 (build/signoff/m7_stage).
+signoff/strip.toml csbpf_pole --corner C --samples 0` on 2026-12-20 with the wider bias core
+(build/signoff/b4_poles).
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |--------|----|---------|--------|--------|
-| filter2_centre_mhz | 28.72 | 28.14 | 29.17 | 28.74 |
-| stage_gain_db | 23.81 | 21.30 | 20.36 | 24.08 |
-| filter1_tone_centre_mhz (a record) | 27.14 | 28.17 | 28.09 | 26.27 |
+| filter2_centre_mhz | 28.76 | 28.20 | 29.21 | 28.77 |
+| stage_gain_db | 23.77 | 21.25 | 20.32 | 24.06 |
+| filter1_tone_centre_mhz (a record) | 27.16 | 28.18 | 28.10 | 26.29 |
 
-The second filter sits above the first (sampler_pole: 27.24 MHz at tt, sampler.md), so that the strip's
-centre lands on 27.12 MHz at tt and stays inside 25.764 to 28.476 MHz where the first filter is lowest, at
-ff_hot (25.97 MHz, chain.md section 4.4). Its own centre leaves the 5 % window at ss_hot (29.17 MHz) and
-ff_hot (28.74 MHz). The attempts on the history counts:
+The second filter sits above the first (sampler_pole: 27.28 MHz at tt, sampler.md), so that the strip's
+centre stays inside 25.764 to 28.476 MHz where the first filter is lowest, at ff_hot (26.02 MHz, chain.md
+section 4.4). Its own centre leaves the 5 % window at every corner but ss_cold (28.76 MHz at tt, 29.21 MHz
+at ss_hot, 28.77 MHz at ff_hot). The attempts on the history counts:
 
 | CH2:CR2 units | run | filter2 centre | strip centre | kept |
 |---------------|-----|----------------|--------------|------|
@@ -46,6 +47,6 @@ ff_hot (28.74 MHz). The attempts on the history counts:
 A filter 2 low enough for ss_hot takes the strip's centre out of its row at ff_hot, because the two
 filters' spreads over the corners do not track: the first filter is pulled down at ff_hot by the lower
 LNTA output resistance. The miss stands in signoff/pending. At the crossings with the high supply and the slow passives the
-stage's centre moves higher still, to 32.10 MHz at ff_hot_wcs and above 33.9 MHz at ss_cold_hv
+stage's centre moves higher still, to 32.15 MHz at ff_hot_wcs and 33.53 MHz at ss_cold_hv
 (doc/crossed_corners.md). The leak share of the gm-cell stage at ff_hot
-(gm_if_lambda 0.075 against 0.06, gm_if.md) also stands there.
+(gm_if_lambda 0.073 against 0.06, gm_if.md) also stands there.

@@ -114,24 +114,24 @@ parameter edits that were compared on that sample.
 
 The table compares the gm_if_ac figures of the first cut (direct ngspice runs of the first-cut netlist)
 with the present circuit (`signoff sim signoff/strip.toml gm_if_ac --corner C --samples 0`, run folder
-build/signoff/m7_ac, 2026-12-20). The present bench drives the I pair differentially and reads both
+build/signoff/b4_ac, 2026-12-21, with the wider bias core). The present bench drives the I pair differentially and reads both
 outputs in antiphase, so its output resistance and capacitance are those of one output with the common-mode
 loop holding.
 
 | gm_if_ac | tt | ss_cold | ss_hot | ff_hot |
 |----------|----|---------|--------|--------|
 | gm_if_gm_ms, first cut | 3.19 | 2.63 | 2.41 | 3.50 |
-| gm_if_gm_ms, present | 3.27 | 2.66 | 2.46 | 3.68 |
-| gm_if_rout_kohm, present | 52.0 | 76.7 | 43.0 | 20.6 |
+| gm_if_gm_ms, present | 3.25 | 2.64 | 2.44 | 3.66 |
+| gm_if_rout_kohm, present | 52.5 | 77.5 | 43.5 | 21.0 |
 | gm_if_lambda, first cut | 0.0327 | 0.0246 | 0.0406 | 0.0565 |
-| gm_if_lambda, present | 0.0296 | 0.0200 | 0.0357 | 0.0747 |
+| gm_if_lambda, present | 0.0293 | 0.0198 | 0.0353 | 0.0731 |
 | gm_if_input_lambda, first cut | 0.0046 | 0.0031 | 0.0040 | 0.0091 |
-| gm_if_input_lambda, present | 0.0029 | 0.0018 | 0.0026 | 0.0083 |
+| gm_if_input_lambda, present | 0.0029 | 0.0018 | 0.0026 | 0.0081 |
 | gm_if_cin_ff, first cut | 148 | 147 | 146 | 158 |
-| gm_if_cin_ff, present | 154 | 154 | 153 | 160 |
-| gm_if_cout_ff, present | 149 | 161 | 168 | 191 |
+| gm_if_cin_ff, present | 154 | 154 | 153 | 159 |
+| gm_if_cout_ff, present | 149 | 161 | 168 | 188 |
 | gm_if_mw, first cut | 1.36 | 0.75 | 1.03 | 2.39 |
-| gm_if_mw, present | 1.50 | 0.82 | 1.15 | 2.64 |
+| gm_if_mw, present | 1.47 | 0.81 | 1.14 | 2.62 |
 
 The extra 0.14 mW at tt is the replica and the vn branch at twice their former current. The trim device
 Mpt at 10 um (section 4) lifts each output's DC level from 0.545 to 0.598 V at tt and from 0.624 to 0.700 V at
@@ -147,7 +147,7 @@ The transconductance at ss_hot misses the target of 1.5 dB from tt because the r
 
 | bench | tt | ss_cold | ss_hot | ff_hot |
 |-------|----|---------|--------|--------|
-| gm_if_ac, gm_if_gm_ms | 3.27 | 2.66 | 2.46 | 3.68 |
+| gm_if_ac, gm_if_gm_ms | 3.25 | 2.64 | 2.44 | 3.66 |
 | difference from tt | | -1.8 dB | -2.5 dB | +1.0 dB |
 
 The input capacitance seen from each CH1 node is 154 fF at tt, about 9 % of CH1 (20 units of 7.05 um), and
@@ -166,6 +166,13 @@ ngspice runs unless named) and why the rejected ones were dropped.
 | cascode branches back at their first-cut current, vn branch at its first-cut current, Ccn and Ccp 21 um | 1.6 | 7.3 | 11.8 | 0 | no, narrow window of the charge balance (below) |
 | the same without dummies, NMOS half of the gate switch 5.4 um | 2.1 | 7.8 | 15.5 | 0 | no, bias_error_pct 0.92, 1.02, 0.81, 0.26 (startup, direct runs) |
 | vn branch at twice the current again, the schematic | 1.6 | 1.8 | 1.0 | 0 | yes, frontend_wake by signoff sim |
+
+With the faster own trim of section 4 (Mpt 10 um, Cf 0.11 pF) and the wider bias core, frontend_wake gives
+gm_if_settle_ns of 1.97, 76.5, 3.56 and 2.37 ns at tt, ss_cold, ss_hot and ff_hot (build/signoff/b4_wake,
+2026-12-21). A direct run of the same ss_cold deck with the first bias core gave 72.0 ns, so the slower
+ss_cold settling did not come with the bias. Which of the gm_if changes since the table below (the
+common-mode trim, the faster own trim) brought it was not looked into, because the strip's wake at ss_cold
+is 146.7 ns (chain.md, section 4.4).
 
 The settling relies on the charge balance of the gate switches. With the NMOS half of the gn switches at
 5 um, gm_if_settle_ns was 2.1, 2.1, 1.0 and 0 ns at tt, ss_cold, ss_hot and ff_hot, and at 6 um it was 1.3,

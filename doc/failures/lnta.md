@@ -55,6 +55,8 @@ node oi stays within 10 mV of its value at 2 us, and the largest step of oi afte
 | lnta_settle_ns, this revision | 11.8 | 20.5 | 19.5 | 4.7 |
 | lnta_out_step_mv, first cut | 331 | 434 | 357 | 174 |
 | lnta_out_step_mv, this revision | 21.1 | 39.1 | 21.2 | 23.8 |
+| lnta_settle_ns, wider bias core (b4_wake) | 11.8 | 19.3 | 19.3 | 5.8 |
+| lnta_out_step_mv, wider bias core (b4_wake) | 21.0 | 34.2 | 30.0 | 24.3 |
 
 The first-cut figures come from direct ngspice runs of the same deck with the first-cut netlists.
 
@@ -100,6 +102,9 @@ this revision (signoff sim at each corner).
 | lnta_cout_ff, this revision | 65.0 | 64.1 | 67.7 | 74.2 |
 | lnta_mw, first cut | 5.25 | 2.82 | 3.85 | 9.50 |
 | lnta_mw, this revision | 5.37 | 2.89 | 3.93 | 9.71 |
+| lnta_gm_ms, wider bias core (b4_ac) | 4.01 | 2.96 | 2.81 | 4.90 |
+| lnta_rout_kohm, wider bias core (b4_ac) | 16.5 | 21.3 | 14.5 | 9.15 |
+| lnta_mw, wider bias core (b4_ac) | 5.32 | 2.86 | 3.90 | 9.63 |
 
 The extra 0.12 mW at tt is the cascode gate branches at twice the current. The hold-level divider draws
 about 0.6 mA, but only while hold is high.

@@ -63,3 +63,8 @@ range over all transitions, slowest p1 or r1 edge):
 The gap is the difference between a stack of three NMOS and one PMOS, and that difference grows about four
 times from ff_hot to ss_cold, so no sizing of this decoder holds 20 to 60 ps at every corner. A decoder that
 takes its gap from a slower inverter and restores the edge with two more inverters would cost 16 devices.
+
+A generator of 128 MOS with decoders that wait for the previous phase and a single run latch was built to
+make the chain cheaper (doc/failures/benches.md, section 7). Its gap was 18.54 ps at ff_hot and its slowest
+edge 48.29 ps at ss_hot, but with run rising 12.835 ns after the clock start at ss_cold its first p1 was a
+runt and p2 came first, so it is not in the strip.

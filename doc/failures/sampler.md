@@ -28,25 +28,34 @@ The table lists each failure with its cause and the fix.
 | 4 | a step 8 ns after hold gave a pole magnitude of 0.63 against 0.72 a few tens of ns later | the lnta output stage stays diode-connected until its late release, about 35 ns after hold, and loads rf | the step comes 50 ns after hold |
 | 5 | the same step with reltol 1e-3 and a 100 ps step ceiling read 26.95 MHz at tt against 27.30 MHz | the difference of two runs needs the accuracy of each | reltol 1e-4, 50 ps ceiling |
 | 6 | starting from an operating point with hold low read 26.69 MHz at tt | the operating point failed and ngspice fell back to a transient one, which left the phase dividers and the bias in a state of their own | the bench starts from the hold state, as the strip does |
-| 7 | the bench at ss_cold stopped before its first time point | the strip's operating point in hold failed in gmin and source stepping, and ngspice's pseudo-transient of 100 ns steps stopped on a step too small (clk4); 20 ns of 100 ps steps left the gm_if outputs 0.1 V off their rest | `optran 1 1 1 1n 2u 0`, with which the same deck settles every node (csbpf_pole likewise) |
+| 7 | the bench at ss_cold stopped before its first time point | the strip's operating point in hold failed in gmin and source stepping, and ngspice's pseudo-transient of 100 ns steps stopped on a step too small (clk4); 20 ns of 100 ps steps left the gm_if outputs 0.1 V off their rest | `optran 1 1 1 1n 2u 0`, with which the same deck settles every node (csbpf_pole likewise); see below for the cause |
 | 8 | `signoff run signoff/sampler.toml` failed filter1_centre as "met on the schematic", though the sampler was extracted | the configuration listed bias, lnta, phases, gm_if and csbpf as cells with no layout, and signoff holds a row to the schematic until every listed cell is drawn | sampler is the one cell of signoff/sampler.toml, and the netlists around it come in through [spice] include; the same four corners then passed on the extracted core (build/signoff/samp, 2026-12-20) |
+
+Failure 7 was followed further with direct `op` runs of the sampler_pole deck (build/exp/opx, 2026-12-20).
+At tt and ss_hot true gmin stepping fails and source stepping converges; at ss_cold dynamic gmin, true gmin
+and source stepping all fail. With phases replaced by sources at its hold levels (every p and r line, smp
+and clk_seq at 0 V) the same ss_cold deck converges in dynamic gmin stepping. The Johnson counters and
+C2MOS latches of phases have several DC states with a still clock, which Newton's homotopies do not resolve;
+a pseudo-transient settles them as a power-up does, so `optran` is the method for this deck, not a stand-in
+for a missing DC path.
 
 ## 3. Figures
 
 The sampler_pole figures of the present circuit come from `signoff sim signoff/strip.toml sampler_pole
---corner C --samples 0` on the extracted layout on 2026-12-20 (build/signoff/m7_pole). The bench drives the
+--corner C --samples 0` on the extracted layout on 2026-12-20 with the wider bias core (build/signoff/b4_poles). The bench drives the
 strip's own lnta, gm_if, csbpf and ADC load around the sampler, gives a 100 fC step into the I pair 50 ns
 after hold, and fits two poles to the decay of z1 less the same run without the step. The filter's own pole
 is the one in the band.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |--------|----|---------|--------|--------|
-| pole_mag | 0.7162 | 0.7175 | 0.7127 | 0.7045 |
-| pole_angle_deg | 22.60 | 23.49 | 23.40 | 21.53 |
-| centre_mhz | 27.24 | 28.32 | 28.20 | 25.95 |
+| pole_mag | 0.7162 | 0.7181 | 0.7134 | 0.7044 |
+| pole_angle_deg | 22.63 | 23.48 | 23.40 | 21.58 |
+| centre_mhz | 27.28 | 28.31 | 28.21 | 26.01 |
 
-The row sampler:spec:filter1_centre holds 25.764 to 28.476 MHz, which leaves 0.16 MHz at ss_cold and
-0.18 MHz at ff_hot. The spread of 2.4 MHz over the corners comes from the MOS capacitance on CH1 against
+The row sampler:spec:filter1_centre holds 25.764 to 28.476 MHz, which leaves 0.17 MHz at ss_cold and
+0.25 MHz at ff_hot. With the first bias core (build/signoff/m7_pole) the centres were 27.24, 28.32, 28.20
+and 25.95 MHz. The spread of 2.4 MHz over the corners comes from the MOS capacitance on CH1 against
 the cap_cmim corners and from the LNTA output, whose resistance falls from 21 kohm at ss_cold to 9 kohm at
 ff_hot. The same bench before the last gm_if change (Mpt 5 um, Cf 0.43 pF, build/signoff/m6_pole) gave
 27.31, 28.26, 28.20 and 26.05 MHz, so the first filter moves by up to 0.1 MHz with the gm-cell's trim.
