@@ -102,7 +102,9 @@ ss_cold, ss_hot and ff_hot took 556, 463 and 658 s in the same batch. With ten r
 last three tt samples of that batch took 955 to 1006 s for the same 31000 to 31700 points, which is why
 each attempt is judged on the points. In `.ci/run` on a clean clone of c05a2c1 (2026-12-20) the chain at tt
 took 747 s and the ten chain runs 636 to 807 s, and all benches 205.8 min of ngspice time, against 12 and
-200 CPU-min; the miss stands in signoff/pending.
+200 CPU-min. With the wider bias core, `.ci/run` on a clean clone of 62c877c (2026-12-21) took 738 s for the
+chain at tt (32021 points) and 188.8 min for all benches, so the total is within 200 CPU-min and the chain
+still misses its 12 CPU-min; the miss stands in signoff/pending.
 
 A leaner phase generator was built as attempt 9: the same dividers in 128 MOS in place of 182, each
 complement slave fed from its master through an inverter, decoders of one PMOS and two NMOS a phase, and
