@@ -5,6 +5,7 @@
 
 .include ../spice/poplar_strip.spice
 .include ../build/rtl/sequencer_cells.spice
+.include adc_load.spice
 
 .param fclk=1735.68e6
 .param amp_wanted=2e-3
@@ -34,11 +35,7 @@ cc       rf_2    rf_in   100p
 xcore rf_in clk4 pwr hold run if_ip if_in if_qp if_qn if_clk clk_seq vdd 0 poplar_core
 xseq  en clk_seq pwr hold run ready vdd_on 0 sequencer
 
-xload1 if_ip 0 cap_cmim w=18.26u l=18.26u
-xload2 if_in 0 cap_cmim w=18.26u l=18.26u
-xload3 if_qp 0 cap_cmim w=18.26u l=18.26u
-xload4 if_qn 0 cap_cmim w=18.26u l=18.26u
-cclock if_clk 0 20f
+xadc  if_ip if_in if_qp if_qn if_clk adc_load
 
 .option reltol=1e-3 klu
 

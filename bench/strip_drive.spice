@@ -16,10 +16,7 @@ cblock   rf_5    rf_in   100p
 xstrip rf_in clk4 en ready if_ip if_in if_qp if_qn if_clk vdd 0 poplar_strip
 
 * next ADC: 500 fF sampling capacitors and its clock input
-xload1 if_ip 0 cap_cmim w=18.26u l=18.26u
-xload2 if_in 0 cap_cmim w=18.26u l=18.26u
-xload3 if_qp 0 cap_cmim w=18.26u l=18.26u
-xload4 if_qn 0 cap_cmim w=18.26u l=18.26u
-cclock   if_clk  0       20f
+.include adc_load.spice
+xadc  if_ip if_in if_qp if_qn if_clk adc_load
 
 .option reltol=1e-3 klu

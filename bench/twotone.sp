@@ -5,6 +5,7 @@
 
 .include ../spice/poplar_strip.spice
 .include ../spice/sequencer_cosim.spice
+.include adc_load.spice
 
 .param fclk=1735.68e6
 .param amp_pilot=2e-3
@@ -39,11 +40,7 @@ cblock   rf_5    rf_in   100p
 
 xstrip rf_in clk4 en ready if_ip if_in if_qp if_qn if_clk vdd 0 poplar_strip
 
-xload1 if_ip 0 cap_cmim w=18.26u l=18.26u
-xload2 if_in 0 cap_cmim w=18.26u l=18.26u
-xload3 if_qp 0 cap_cmim w=18.26u l=18.26u
-xload4 if_qn 0 cap_cmim w=18.26u l=18.26u
-cclock   if_clk  0       20f
+xadc  if_ip if_in if_qp if_qn if_clk adc_load
 
 .option reltol=1e-3 klu
 

@@ -35,13 +35,13 @@ C {lab_pin.sym} 20 -60 0 1 {name=l11 lab=pbias}
 C {lab_pin.sym} -20 -90 0 0 {name=l12 lab=pbias}
 C {lab_pin.sym} 20 -120 0 1 {name=l13 lab=vdds}
 C {lab_pin.sym} 20 -90 0 1 {name=l14 lab=vdds}
-T {long L for a flat mirror ratio} 70 -110 0 0 0.2 0.2 {}
+T {long L for a flat mirror ratio; 64 um at 232 uA, so every 16 um of mirror in lnta and gm_if carries 58 uA} 70 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=M4 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 110 0 1 {name=l15 lab=nbias}
 C {lab_pin.sym} -20 80 0 0 {name=l16 lab=pbias}
 C {lab_pin.sym} 20 50 0 1 {name=l17 lab=vdds}
 C {lab_pin.sym} 20 80 0 1 {name=l18 lab=vdds}
-T {long L for a flat mirror ratio} 70 60 0 0 0.2 0.2 {}
+T {equal to M3, so both branches carry the same current} 70 60 0 0 0.2 0.2 {}
 T {Start-up} 500 -690 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -600 0 0 {name=Ms1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -630 0 1 {name=l19 lab=pbias}

@@ -23,11 +23,8 @@ xs    rf p1 p2 p3 p4 r1 r2 r3 r4 hold i1p i1n q1p q1n 0 sampler
 xc    i2p i2n q2p q2n r1 r2 r3 r4 hold vrest 0 csbpf
 Cout  rf rf_lnta 5p
 Rout  rf_lnta 0 8.6k
-Xadc1 i2p 0 cap_cmim w=18.26u l=18.26u
-Xadc2 i2n 0 cap_cmim w=18.26u l=18.26u
-Xadc3 q2p 0 cap_cmim w=18.26u l=18.26u
-Xadc4 q2n 0 cap_cmim w=18.26u l=18.26u
-Csmp  smp 0 20f
+.include ../adc_load.spice
+xadc  i2p i2n q2p q2n smp adc_load
 Cseq  clk_seq 0 10f
 
 .option reltol=1e-4 method=gear

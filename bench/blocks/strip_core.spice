@@ -29,11 +29,8 @@ xph   clk4 run p1 p2 p3 p4 r1 r2 r3 r4 clk_seq smp vdds 0 phases
 xs    rf p1 p2 p3 p4 r1 r2 r3 r4 hold i1p i1n q1p q1n 0 sampler
 xgm   i1p i1n q1p q1n i2p i2n q2p q2n hold nbias pbias vrest vdds 0 gm_if
 xc    i2p i2n q2p q2n r1 r2 r3 r4 hold vrest 0 csbpf
-csmp  smp 0 20f
 cseq  clk_seq 0 10f
 
 * next ADC on each output
-xadc1 i2p 0 cap_cmim w=18.26u l=18.26u
-xadc2 i2n 0 cap_cmim w=18.26u l=18.26u
-xadc3 q2p 0 cap_cmim w=18.26u l=18.26u
-xadc4 q2n 0 cap_cmim w=18.26u l=18.26u
+.include ../adc_load.spice
+xadc  i2p i2n q2p q2n smp adc_load
