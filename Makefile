@@ -19,7 +19,7 @@ COMMA        := ,
 LEAVES       := bias lnta phases sampler gm_if csbpf header
 NETLISTS     := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl layout chain test unit logic-test signoff blocks reference mismatch crossed clean
+.PHONY: all netlists rtl layout chain test unit logic-test signoff blocks reference mismatch iip3 crossed clean
 
 all: netlists rtl layout chain
 
@@ -109,6 +109,19 @@ reference: netlists rtl layout
 mismatch: netlists rtl layout
 	signoff sim $(CONFIG) chain --corner ss_hot --samples 6 -j $(JOBS) --out build/signoff/mismatch_ss_hot
 	signoff sim $(CONFIG) chain --corner ff_hot --samples 6 -j $(JOBS) --out build/signoff/mismatch_ff_hot
+
+# two-tone levels at every corner on transistors; each level a run of its own
+IIP3_LEVELS  := 2e-3,3.5e-3,5e-3
+
+iip3: netlists rtl layout
+	@for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) twotone --corner $$corner --samples 0 --at amp_tone=$(IIP3_LEVELS) \
+	        -j $(JOBS) --out build/signoff/iip3_$$corner || exit 1; done
+
+# wake-up transient of the chain at tt, for the datasheet
+doc/wake.png: measure/plot_wake.py
+	signoff sim $(CONFIG) chain --corner tt --samples 0 --out build/signoff/wake_tt
+	cd measure && $(PYTHON) plot_wake.py ../build/signoff/wake_tt/spec/chain/tt ../$@
 
 # each block's shortest bench at the crossed corners, the corners side by side;
 # a bench that fails at a crossing is reported and the others still run

@@ -2,8 +2,6 @@
 # twotone.py               in-band IIP3 from one two-tone level
 # ------------------------------------------------------------------------------
 
-import sys
-
 import numpy as np
 
 from chain import SAMPLES_PER_IF, WINDOW_PERIODS, complex_output, db, read_instants
@@ -18,8 +16,8 @@ def available_dbm(amplitude):
 
 
 def measure():
-    deck = sys.argv[1] if len(sys.argv) > 1 else "bench/twotone.sp"
-    given = parameters(deck, ["fclk", "amp_pilot", "amp_tone", "t_tones"])
+    # the run's own deck, which holds a level that a sweep sets
+    given = parameters(run_folder() / "run.sp", ["fclk", "amp_pilot", "amp_tone", "t_tones"])
     f_lo = given["fclk"] / 4
     t_lo, f_if = 1 / f_lo, f_lo / 16
     data = read(run_folder() / "twotone.dat", ["smp", "zi", "zq"])
