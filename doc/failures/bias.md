@@ -92,3 +92,9 @@ the bias netlist replaced (build/exp/cr) gave 30.51 dB for sample 1 (29.23 befor
 runs with Rs 6.9 um in place of 7.4 um, about 8 % more current, gave 31.82 dB at ss_hot and 29.91 dB for
 sample 6, but the centre at ff_hot fell to 25.58 MHz, below the row (chain.md, section 4.2).
 
+
+The start-up devices were left as they were. Ms1 (1 um) now pulls down a pbias node that carries four
+times the gate area of M3 and M4, so its kick charges that node more slowly. The startup bench on the wider
+core gave 0.41, 0.53, 0.41 and 0.02 % at tt, ss_cold, ss_hot and ff_hot (build/signoff/b4_startup), and
+at most 0.70 % at the crossed corners (doc/crossed_corners.md), so the start-up still meets its row. The
+delay of the kick itself was not measured on the wider core.
