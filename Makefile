@@ -56,24 +56,26 @@ doc/sampler_layout.png: build/layout/sampler.gds layout/plot.py
 # Sequencer
 # ------------------------------------------------------------------------------
 
-RTL := rtl/sequencer.sv
+RTL         := rtl/sequencer.sv
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 
 rtl: build/rtl/sequencer.vvp build/rtl/sequencer_cells.spice
 
 build/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -s sequencer -o $@ -l $(KIT_VERILOG) $(RTL)
 
 build/rtl/sequencer_cells.spice: $(RTL) rtl/synth.ys rtl/cells_to_spice.py
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l $(@D)/synth.log -s rtl/synth.ys
 	$(PYTHON) rtl/cells_to_spice.py $(@D)/sequencer_cells.v > $@
 
-logic-test: $(RTL) tb/sequencer_tb.sv
-	@mkdir -p build/tb
-	iverilog -g2012 -o build/tb/sequencer_tb.vvp $(RTL) tb/sequencer_tb.sv
-	vvp -n build/tb/sequencer_tb.vvp | tee build/tb/sequencer_tb.log
-	@grep -q '^sequencer_tb PASS' build/tb/sequencer_tb.log
+# the sequencer's bench in Icarus and Verilator and its reset test in Icarus
+logic-test:
+	@mkdir -p build/logic
+	set -o pipefail; SIGNOFF_DIR=build/logic $(PYTHON) measure/logic.py tb/sequencer_tb.f tb/sequencer_reset_tb.f \
+	    | tee build/logic/figures.txt
+	@grep -qx 'failures = 0' build/logic/figures.txt && grep -qx 'unknown_outputs = 0' build/logic/figures.txt
 
 # ------------------------------------------------------------------------------
 # Benches

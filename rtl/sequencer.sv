@@ -17,6 +17,7 @@ module sequencer (
     localparam int RunEdge   = 10;
     localparam int ReadyEdge = 22;
 
+    logic       clk_high;
     logic       gated;
     logic       reset_n;
     logic [1:0] synchroniser;
@@ -41,20 +42,18 @@ module sequencer (
     // when clk is low as en rises. A falling en cuts a high clk short, which
     // the flops ignore.
 
-`ifdef SYNTHESIS
+    // A clk between its thresholds (x, as a bridge shows a slow edge) is taken
+    // as low, so a slow edge clocks the flops once. Synthesis reads === as ==,
+    // so the gate's A pin is wired to clk.
+    assign clk_high = (clk === 1'b1);
+
     (* keep *)
-    sg13g2_and2_1 isolation (.A(clk), .B(en), .X(gated));
-    assign reset_n = en;
-`else
-    // A clk that passes through x (a bridge between its thresholds) rises here
-    // only on a definite 1, so a slow edge is counted once.
-    assign gated = en & (clk === 1'b1);
+    sg13g2_and2_1 isolation (.A(clk_high), .B(en), .X(gated));
 
     // d_cosim sets the inputs before any process waits, so an en held low from
-    // time 0 makes no edge. always_comb runs once at time 0 and asserts the
-    // reset there.
-    always_comb reset_n = (en === 1'b1);
-`endif
+    // time 0 makes no edge. always_comb runs once at time 0, after the flops
+    // wait, and asserts the reset there.
+    always_comb reset_n = en;
 
     // ------------------------------------------------------------------------
     // Reset release
