@@ -19,3 +19,11 @@ Yosys expands no environment variables in file names, so `read_liberty` of a pat
 ## 5. Unknown outputs reported on every change
 
 Icarus 13 returns 1 from `$isunknown` of any concatenation, so the first testbench counted 2474 unknown outputs where there were none. The testbench checks the reduction XOR of the outputs against x instead.
+
+## 6. Simulated and synthesised gates differed
+
+The isolation gate had two views, a behavioural AND with an x filter on clk for simulation and the kit cell under `ifdef SYNTHESIS`. Compiled with +define+SYNTHESIS against the kit's Verilog model of sg13g2_and2_1, the earlier source failed the reset and slow-edge cases of tb/sequencer_tb.sv in Icarus. The continuous `assign reset_n = en` lost the reset at time 0 (pwr hold run ready = 00xx), and the kit model passes x, so each slow clock edge through x clocked the flops twice and run rose at gated edge 5. The behavioural view passed both. The gate is now the kit cell in both views, driven by `clk === 1'b1`, which synthesis reads as clk, and the reset comes from an always_comb. The mapped netlist has the same 32 cells as before.
+
+## 7. Verilator missed two monitors
+
+The first Verilator run of the testbench failed every wake-up with "run rose 1 and ready 0 times". The task that waits for ready resumed before the monitor that counts the ready edge, so the task now waits 1 ps before its checks. A monitor written `always @(pwr)`, whose body reads only the time, never ran in Verilator, so it is written with both edges of pwr.
