@@ -114,8 +114,8 @@ The remaining rows are at the corners the specification sets for them.
 
 The drawn sampler (doc/sampler_layout.png) passes the kit's DRC and matches its schematic in LVS
 (`signoff run signoff/sampler.toml`). The crossed corners of the specification's ranges are recorded in
-doc/crossed_corners.md. The rows of the real-number model, the sequencer's logic bench and its OpenROAD
-flow are not built yet, so `signoff run` ends SIGNOFF OPEN, with every open item in signoff/pending.
+doc/crossed_corners.md. The rows of the real-number model and the sequencer's OpenROAD flow are not
+built yet, so `signoff run` ends SIGNOFF OPEN, with every open item in signoff/pending.
 
 ## 3. Use
 
@@ -130,7 +130,7 @@ make test     # the project's own tests, then signoff run on every configuration
 benches at the four corners. `make reference`, `make mismatch` and `make crossed` run the records that are
 too long for CI (records/records.toml): the 2.1 us wakes, six mismatch samples at ss_hot and ff_hot, and
 each block's shortest bench at the crossed corners. The project needs ngspice 45, xschem, Magic, KLayout, Icarus Verilog,
-Yosys, Python 3 with NumPy, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command of
+Verilator 5, Yosys, Python 3 with NumPy, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command of
 this workplace, which runs the benches at every corner and judges each figure against the locked
 limits in signoff/. The last line of `signoff run` is its verdict.
 
@@ -145,7 +145,7 @@ signoff/pending with its reason.
 | spice/    | the macro and the sequencer's co-simulation view           |
 | bench/    | ngspice decks of the rows, block benches in bench/blocks/  |
 | measure/  | Python measurements of the decks and their tests           |
-| rtl/, tb/ | sequencer, its synthesis script and its Icarus test        |
+| rtl/, tb/ | sequencer, its synthesis script, testbench and reset test  |
 | layout/   | Magic Tcl of the sampler layout, its plot script           |
 | signoff/  | strip.toml, sampler.toml, the locked limits, pending       |
 | records/  | records.toml: the long runs and crossed corners outside CI |
