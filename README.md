@@ -109,6 +109,7 @@ The remaining rows are at the corners the specification sets for them.
 | power-down current (uA) | at most 20 | | | | 9.63 | b4_sleep |
 | loop phase margin (deg), worst loop | at least 45 | 66.49 | 67.68 | 85.88 | 84.13 | b4_ac |
 | bias start-up error (%) | at most 2 | 0.41 | 0.53 | 0.41 | 0.02 | b4_startup |
+| sequencer bench failures, unknown outputs (model) | at most 0 | 0, 0 | | | | logic_model |
 | in-band IIP3 (dBm), stretch | at least -15 | -24.4 | | | | b4_tt |
 | noise figure (dB), estimate, stretch | at most 8 | 22.57 | 23.52 | 23.85 | 22.19 | b4_tt, b4_noise |
 

@@ -96,6 +96,19 @@ testbench fails on it in both simulators.
 
 ## 5. Results
 
-The reset test gave failures_reset = 0 with no unknown output, in `signoff sim signoff/strip.toml logic
---out build/signoff/logic_try` on 2026-12-21. The testbench's figures are quoted once it has run on
-model/strip_model.sv.
+The bench ran with `signoff sim signoff/strip.toml logic --out build/signoff/logic_model` on 2026-12-21,
+around model/strip_model.sv with its typical parameters. Its figures are given in the table below. The
+limits are the specification's.
+
+| figure             | limit                     | value |
+|--------------------|---------------------------|-------|
+| failures           | at most 0 (logic_bench)   | 0     |
+| failures_icarus    |                           | 0     |
+| failures_verilator |                           | 0     |
+| failures_reset     |                           | 0     |
+| unknown_outputs    | at most 0 (logic_reset)   | 0     |
+| wake_error_db      | 1, a check of the bench   | 0.001 |
+
+The testbench ran 824 cases in each simulator, and the whole run took 73 s of wall time. Verilator's log
+gives 21.2 s to build the testbench on two threads and 0.76 s to run it. Run by hand on a copy with the
+planted fault, the bench printed failures = 1658.
