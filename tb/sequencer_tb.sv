@@ -515,6 +515,8 @@ module sequencer_tb;
     initial begin
         #5ms;
         fail("time-out");
+        $display("cases = %0d", cases);
+        $display("wake_error_db = %0.3f", wake_worst_db);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("sequencer_tb FAIL");
