@@ -81,7 +81,8 @@ a record.
      - Every adc_bridge has in_low = in_high = vdd/2, every dac_bridge
        out_high = vdd.
      - The chain deck counts clk_seq edges to run and ready and fails unless
-       they are 10 and 22; tb/sequencer_tb.sv has slow-edge cases.
+       they are 10 and 22; tb/sequencer_tb.sv has slow-edge cases on the
+       bench clock and on the model's clk_seq (bench logic).
    * - R7
      - 3 mm of header gives 25 mV at ss_hot and costs the worst-corner margin.
      - medium
@@ -111,8 +112,10 @@ a record.
      - high
      - Asynchronous assert, release through two flip-flops on the gated clock,
        the en gate kept as an isolation cell with a written exception.
-     - tb/sequencer_tb.sv sweeps en pulses of 1 to 20 ns over a clock period
-       (``make logic-test``). The flow's timing report waits for the flow.
+     - tb/sequencer_tb.sv sweeps en pulses of 1 to 20 ns over a clock period,
+       on the bench clock and on the model's clk_seq, in Icarus and Verilator
+       (bench logic, row logic_bench). The flow's timing report waits for the
+       flow.
    * - R11
      - Four corners, six mismatch samples and the faults cost about 270
        CPU-minutes, 137 minutes on two cores.
