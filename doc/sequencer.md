@@ -109,6 +109,6 @@ limits are the specification's.
 | unknown_outputs    | at most 0 (logic_reset)   | 0     |
 | wake_error_db      | 1, a check of the bench   | 0.001 |
 
-The testbench ran 824 cases in each simulator, and the whole run took 73 s of wall time. Verilator's log
-gives 21.2 s to build the testbench on two threads and 0.76 s to run it. Run by hand on a copy with the
+The testbench ran 824 cases in each simulator, and the whole run took 58 s of wall time. Verilator's log
+gives 18.4 s to build the testbench on two threads and 0.83 s to run it. Run by hand on a copy with the
 planted fault, the bench printed failures = 1658.
