@@ -19,7 +19,7 @@ The ports are listed in the table below.
 
 | port  | direction | function                                                     |
 |-------|-----------|--------------------------------------------------------------|
-| en    | in        | enable, asynchronous to clk; low resets the sequencer        |
+| en    | in        | enable, asynchronous to clk, resets the sequencer while low  |
 | clk   | in        | clk_seq, fLO/4 = 108.48 MHz, low while vdds is down          |
 | pwr   | out       | header on, equal to en                                       |
 | hold  | out       | filter and coupling nodes held at rest, en and not run       |
