@@ -109,13 +109,14 @@ The remaining rows are at the corners the specification sets for them.
 | power-down current (uA) | at most 20 | | | | 9.63 | b4_sleep |
 | loop phase margin (deg), worst loop | at least 45 | 66.49 | 67.68 | 85.88 | 84.13 | b4_ac |
 | bias start-up error (%) | at most 2 | 0.41 | 0.53 | 0.41 | 0.02 | b4_startup |
+| sequencer bench failures, unknown outputs (model) | at most 0 | 0, 0 | | | | logic_model |
 | in-band IIP3 (dBm), stretch | at least -15 | -24.4 | | | | b4_tt |
 | noise figure (dB), estimate, stretch | at most 8 | 22.57 | 23.52 | 23.85 | 22.19 | b4_tt, b4_noise |
 
 The drawn sampler (doc/sampler_layout.png) passes the kit's DRC and matches its schematic in LVS
 (`signoff run signoff/sampler.toml`). The crossed corners of the specification's ranges are recorded in
-doc/crossed_corners.md. The rows of the real-number model, the sequencer's logic bench and its OpenROAD
-flow are not built yet, so `signoff run` ends SIGNOFF OPEN, with every open item in signoff/pending.
+doc/crossed_corners.md. The rows of the real-number model and the sequencer's OpenROAD flow are not
+built yet, so `signoff run` ends SIGNOFF OPEN, with every open item in signoff/pending.
 
 ## 3. Use
 
@@ -130,7 +131,7 @@ make test     # the project's own tests, then signoff run on every configuration
 benches at the four corners. `make reference`, `make mismatch` and `make crossed` run the records that are
 too long for CI (records/records.toml): the 2.1 us wakes, six mismatch samples at ss_hot and ff_hot, and
 each block's shortest bench at the crossed corners. The project needs ngspice 45, xschem, Magic, KLayout, Icarus Verilog,
-Yosys, Python 3 with NumPy, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command of
+Verilator 5, Yosys, Python 3 with NumPy, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command of
 this workplace, which runs the benches at every corner and judges each figure against the locked
 limits in signoff/. The last line of `signoff run` is its verdict.
 
@@ -145,7 +146,7 @@ signoff/pending with its reason.
 | spice/    | the macro and the sequencer's co-simulation view           |
 | bench/    | ngspice decks of the rows, block benches in bench/blocks/  |
 | measure/  | Python measurements of the decks and their tests           |
-| rtl/, tb/ | sequencer, its synthesis script and its Icarus test        |
+| rtl/, tb/ | sequencer, its synthesis script, testbench and reset test  |
 | layout/   | Magic Tcl of the sampler layout, its plot script           |
 | signoff/  | strip.toml, sampler.toml, the locked limits, pending       |
 | records/  | records.toml: the long runs and crossed corners outside CI |
