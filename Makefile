@@ -19,7 +19,7 @@ COMMA        := ,
 LEAVES       := bias lnta phases sampler gm_if csbpf header
 NETLISTS     := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl layout chain test unit logic-test signoff blocks reference mismatch crossed clean
+.PHONY: all netlists rtl flow layout chain test unit logic-test signoff blocks reference mismatch crossed clean
 
 all: netlists rtl layout chain
 
@@ -58,16 +58,28 @@ doc/sampler_layout.png: build/layout/sampler.gds layout/plot.py
 
 RTL := rtl/sequencer.sv
 
-rtl: build/rtl/sequencer.vvp build/rtl/sequencer_cells.spice
+rtl: build/rtl/sequencer.vvp build/flow/sequencer_routed.spice
 
 build/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(RTL)
 
-build/rtl/sequencer_cells.spice: $(RTL) rtl/synth.ys rtl/cells_to_spice.py
-	@mkdir -p $(@D)
-	TMPDIR=/tmp yosys -q -l $(@D)/synth.log -s rtl/synth.ys
-	$(PYTHON) rtl/cells_to_spice.py $(@D)/sequencer_cells.v > $@
+# ------------------------------------------------------------------------------
+# Sequencer flow
+# ------------------------------------------------------------------------------
+# The sleep and power decks simulate the routed netlist.
+
+export FLOW_HOME ?= /opt/orfs/flow
+FLOW_SOURCES := $(RTL) flow/config.mk flow/sequencer.sdc flow/make_tracks.tcl flow/fastroute.tcl \
+                flow/report.tcl flow/run.py measure/flow_report.py
+
+flow: build/flow/sequencer_routed.spice
+
+build/flow/timing_slow.rpt: $(FLOW_SOURCES)
+	$(PYTHON) flow/run.py $(@D)
+
+build/flow/sequencer_routed.spice: build/flow/timing_slow.rpt flow/cdl_to_spice.py
+	$(PYTHON) flow/cdl_to_spice.py $(@D)/results/ihp-sg13g2/sequencer/base/6_final.cdl > $@
 
 logic-test: $(RTL) tb/sequencer_tb.sv
 	@mkdir -p build/tb

@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .include ../spice/poplar_strip.spice
-.include ../build/rtl/sequencer_cells.spice
+.include ../build/flow/sequencer_routed.spice
 
 .param fclk=1735.68e6
 .param amp_wanted=2e-3
