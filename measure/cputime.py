@@ -1,12 +1,14 @@
 # ------------------------------------------------------------------------------
-# cputime.py               ngspice time and counts of each bench
+# cputime.py               time and ngspice counts of each bench
 # ------------------------------------------------------------------------------
 # Each deck ends its control block with "rusage totalcputime", "rusage
 # tranpoints" and "rusage traniter". ngspice 45 prints the first as "Total
 # elapsed time (seconds) = ...", the wall time since ngspice started, which
 # grows when runs share cores. The time points and Newton iterations of the
 # transients do not depend on the load, so they are printed beside it. A deck
-# that resets between transients prints the counts after each one.
+# that resets between transients prints the counts after each one. A command
+# bench that runs no ngspice (flow) prints its own "... CPU time (seconds) = ...",
+# which counts as time with no points or iterations.
 
 import re
 import sys
@@ -18,6 +20,7 @@ from table import MeasureError
 ELAPSED = re.compile(r"Total elapsed time \(seconds\) = +([\d.]+)")
 POINTS = re.compile(r"Transient timepoints = +(\d+)")
 ITERATIONS = re.compile(r"Transient iterations = +(\d+)")
+COMMAND = re.compile(r"^\w+ CPU time \(seconds\) = +([\d.]+)", re.M)
 
 
 def log_counts(path):
@@ -29,7 +32,8 @@ def log_counts(path):
     if len(points) != len(iterations) or len(points) < len(seconds):
         raise MeasureError(f"{path}: {len(seconds)} elapsed times, {len(points)} point counts and "
                            f"{len(iterations)} iteration counts")
-    return sum(seconds), sum(points), sum(iterations), len(seconds)
+    own = [float(value) for value in COMMAND.findall(text)]
+    return sum(seconds) + sum(own), sum(points), sum(iterations), len(seconds) + len(own)
 
 
 def bench_times(root):
@@ -43,7 +47,7 @@ def bench_times(root):
             continue
         counts = [log_counts(log) for log in sorted(point.glob("*.log"))]
         if not any(runs for *_, runs in counts):
-            raise MeasureError(f"{point}: no ngspice log with its elapsed time")
+            raise MeasureError(f"{point}: no ngspice log with its elapsed time, and no CPU time of a command")
         times[(point.parts[-4], point.parts[-2])].append(tuple(sum(column) for column in list(zip(*counts))[:3]))
     if not times:
         raise MeasureError(f"{root}: no bench runs")
@@ -66,7 +70,7 @@ def main():
     runs = [run for bench_runs in times.values() for run in bench_runs]
     seconds, points, iterations = (sum(column) for column in zip(*runs))
     print(f"{'all':<{width + 16}}{len(runs):>6}{seconds:>10.0f}{'':>11}{points:>10}{iterations:>12}")
-    print(f"ngspice time of all benches: {seconds / 60:.1f} min")
+    print(f"time of all benches: {seconds / 60:.1f} min")
     return 0
 
 

@@ -37,6 +37,16 @@ class CputimeTest(unittest.TestCase):
         self.assertEqual(times[("strip", "chain")], [(10.0, 59251, 180000)])
         self.assertEqual(times[("strip", "loops")], [(2.0, 0, 0)])
 
+    def test_command_time_counts_without_points(self):
+        root = Path(tempfile.mkdtemp())
+        log(root / "strip/spec/chain/tt", "run.log", 300.5)
+        (root / "strip/spec/flow/tt").mkdir(parents=True)
+        (root / "strip/spec/flow/tt/run.log").write_text("violations = 0\nFlow CPU time (seconds) = 107.8, "
+                                                        "wall time 105.3\n")
+        times = bench_times(root)
+        self.assertEqual(times[("strip", "flow")], [(107.8, 0, 0)])
+        self.assertEqual(times[("strip", "chain")], [(300.5, 100, 300)])
+
     def test_log_without_counts_fails(self):
         root = Path(tempfile.mkdtemp())
         (root / "strip/spec/chain/tt").mkdir(parents=True)
