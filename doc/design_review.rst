@@ -101,7 +101,7 @@ a record.
      - d_cosim has no supply pins, so the sequencer's leakage was absent from
        the sleep and power decks.
      - medium
-     - The sleep and power decks run the synthesised sequencer from the kit's
+     - The sleep and power decks run the routed sequencer from the kit's
        cell netlists on vdd, with clk_seq from the real phases block.
      - The sleep deck prints idd_on_cold_ua and idd_on_wake_ua (always-on)
        beside idd_ua, from a cold start and after a wake.
@@ -112,7 +112,9 @@ a record.
      - Asynchronous assert, release through two flip-flops on the gated clock,
        the en gate kept as an isolation cell with a written exception.
      - tb/sequencer_tb.sv sweeps en pulses of 1 to 20 ns over a clock period
-       (``make logic-test``). The flow's timing report waits for the flow.
+       (``make logic-test``). The flow bench's timing report lists the
+       clock-gating, recovery and removal checks under the en exception at
+       both corners, and fails without them (doc/flow.md, section 4).
    * - R11
      - Four corners, six mismatch samples and the faults cost about 270
        CPU-minutes, 137 minutes on two cores.

@@ -105,17 +105,31 @@ The remaining rows are at the corners the specification sets for them.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | run |
 |-----|-------|----|---------|--------|--------|-----|
-| active power (mW) | at most 14 | 8.08 | | | | b4_tt |
-| power-down current (uA) | at most 20 | | | | 9.63 | b4_sleep |
+| active power (mW) | at most 14 | 8.09 | | | | flow_power |
+| power-down current (uA) | at most 20 | | | | 9.99 | flow_sleep |
 | loop phase margin (deg), worst loop | at least 45 | 66.49 | 67.68 | 85.88 | 84.13 | b4_ac |
 | bias start-up error (%) | at most 2 | 0.41 | 0.53 | 0.41 | 0.02 | b4_startup |
 | in-band IIP3 (dBm), stretch | at least -15 | -24.4 | | | | b4_tt |
 | noise figure (dB), estimate, stretch | at most 8 | 22.57 | 23.52 | 23.85 | 22.19 | b4_tt, b4_noise |
 
+The active power and power-down rows simulate the routed sequencer (flow_power, flow_sleep, on
+2026-12-21). With the synthesised netlist before it they were 8.08 mW and 9.63 uA (b4_tt, b4_sleep).
+
 The drawn sampler (doc/sampler_layout.png) passes the kit's DRC and matches its schematic in LVS
 (`signoff run signoff/sampler.toml`). The crossed corners of the specification's ranges are recorded in
-doc/crossed_corners.md. The rows of the real-number model, the sequencer's logic bench and its OpenROAD
-flow are not built yet, so `signoff run` ends SIGNOFF OPEN, with every open item in signoff/pending.
+doc/crossed_corners.md. The rows of the real-number model and the sequencer's logic bench are not built
+yet, so `signoff run` ends SIGNOFF OPEN, with every open item in signoff/pending.
+
+The sequencer goes through the stock OpenROAD flow for ihp-sg13g2 at 108.48 MHz (flow/run.py). The
+routed result is timed at the slow and fast Liberty corners with a 5% derate, and the table below gives
+the worst figures (flow bench, run flow_try). doc/flow.md gives the settings and the checks that the
+asynchronous en removes from timing.
+
+| row | limit | figure |
+|-----|-------|--------|
+| routing violations | 0 | 0 |
+| worst setup slack (ns) | at least 0 | 5.931 (slow) |
+| worst hold slack (ns) | at least 0 | 0.124 (fast) |
 
 ## 3. Use
 
@@ -129,10 +143,12 @@ make test     # the project's own tests, then signoff run on every configuration
 `make layout` draws the sampler into build/layout/sampler.gds, and `make blocks` runs the block
 benches at the four corners. `make reference`, `make mismatch` and `make crossed` run the records that are
 too long for CI (records/records.toml): the 2.1 us wakes, six mismatch samples at ss_hot and ff_hot, and
-each block's shortest bench at the crossed corners. The project needs ngspice 45, xschem, Magic, KLayout, Icarus Verilog,
-Yosys, Python 3 with NumPy, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command of
-this workplace, which runs the benches at every corner and judges each figure against the locked
-limits in signoff/. The last line of `signoff run` is its verdict.
+each block's shortest bench at the crossed corners. `make flow` places and routes the sequencer in
+build/flow and writes the routed netlist that the sleep and power decks simulate. The project needs
+ngspice 45, xschem, Magic, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (FLOW_HOME,
+default /opt/orfs/flow), Python 3 with NumPy, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the
+sign-off command of this workplace, which runs the benches at every corner and judges each figure
+against the locked limits in signoff/. The last line of `signoff run` is its verdict.
 
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 signoff/pending with its reason.
@@ -145,7 +161,8 @@ signoff/pending with its reason.
 | spice/    | the macro and the sequencer's co-simulation view           |
 | bench/    | ngspice decks of the rows, block benches in bench/blocks/  |
 | measure/  | Python measurements of the decks and their tests           |
-| rtl/, tb/ | sequencer, its synthesis script and its Icarus test        |
+| rtl/, tb/ | sequencer and its Icarus test                              |
+| flow/     | ORFS configuration, SDC and run script of the sequencer    |
 | layout/   | Magic Tcl of the sampler layout, its plot script           |
 | signoff/  | strip.toml, sampler.toml, the locked limits, pending       |
 | records/  | records.toml: the long runs and crossed corners outside CI |

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The sequencer (rtl/sequencer.sv) runs on vdd. Its clock is clk_seq gated by en in a kept sg13g2_and2_1, en resets every flop asynchronously, and two flops release the reset on the gated clock. pwr and hold follow en at once. run rises and hold falls at the 10th gated clock edge after en rises, and ready rises at the 22nd. Yosys maps it to 32 kit cells (rtl/synth.ys), and rtl/cells_to_spice.py writes them as a SPICE subcircuit.
+The sequencer (rtl/sequencer.sv) runs on vdd. Its clock is clk_seq gated by en in a kept sg13g2_and2_1, en resets every flop asynchronously, and two flops release the reset on the gated clock. pwr and hold follow en at once. run rises and hold falls at the 10th gated clock edge after en rises, and ready rises at the 22nd. The stock ORFS flow synthesises, places and routes it into 40 kit cells (flow/run.py), and flow/cdl_to_spice.py writes OpenROAD's CDL of the routed result as the SPICE subcircuit of the sleep and power decks. Sections 3 and 4 concern the Yosys script and converter that the flow replaced (rtl/synth.ys, rtl/cells_to_spice.py).
 
 ## 2. Reset lost under d_cosim
 
@@ -19,3 +19,15 @@ Yosys expands no environment variables in file names, so `read_liberty` of a pat
 ## 5. Unknown outputs reported on every change
 
 Icarus 13 returns 1 from `$isunknown` of any concatenation, so the first testbench counted 2474 unknown outputs where there were none. The testbench checks the reduction XOR of the outputs against x instead.
+
+## 6. Power grid did not fit the flow's core
+
+The first flow run sized the core from a utilisation of 30%, which gave about 47 um for 670 um2 of cells. pdngen stopped with PDN-0185, because the stock grid's TopMetal1 stripes (offset 13.6 um, pitch 75.6 um) do not fit inside its core ring there. The outline is now set in flow/config.mk (a die of 125 um, a core of 90 um), and the cells fill 9.7% of it.
+
+## 7. A generated clock hid the clock-gating checks
+
+The first SDC put a combinational generated clock on isolation/X. OpenSTA then inferred no clock-gating check on the AND, even with the en exception lifted, so the report could not list the check that the exception removes. The SDC now has the clock on clk alone, the flops are timed through the AND and the tree, and flow_report.py fails when a gating, recovery or removal check is missing from the list.
+
+## 8. ORFS had no rule for the final SDC in a clean folder
+
+Asking ORFS for 6_final.sdc and 6_final.cdl in an empty work folder stopped at once with "No rule to make target 5_1_grt.sdc". flow/run.py asks for 6_final.v first, so the route is done before make looks at the other goals.
