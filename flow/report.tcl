@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
 # report.tcl                routed sequencer timing at one corner
 # ------------------------------------------------------------------------------
-# One corner a session: with both loaded, OpenSTA mixes their clock latencies.
+# Each corner is timed alone, because OpenSTA mixes the clock latencies of
+# corners loaded together.
 
 set corner  $::env(FLOW_CORNER)
 set results $::env(FLOW_RESULTS)
@@ -36,7 +37,7 @@ puts "flow_slack hold $corner [format %.4f [worst_slack -min]]"
 # ------------------------------------------------------------------------------
 # The clock-gating checks of the isolation AND and the recovery and removal
 # checks of the flops, listed with en timed from the clk edge at the port.
-# They are not signed: en is asynchronous.
+# They are not signed, because en is asynchronous.
 
 unset_path_exceptions -from [get_ports en]
 

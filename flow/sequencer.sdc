@@ -39,9 +39,9 @@ set_timing_derate -late  1.05
 # Exceptions
 # ------------------------------------------------------------------------------
 # en is asynchronous to clk. It enables the clock at isolation/B, resets every
-# flop and drives pwr and hold directly, so no path from it is timed: the
-# clock-gating setup and hold checks at the AND and the recovery and removal
-# checks at RESET_B do not apply. Two flops retime the reset release on the
-# gated clock, and the flow report lists the checks this path exception removes.
+# flop and drives pwr and hold, so the clock-gating checks at the AND and the
+# recovery and removal checks at RESET_B do not apply, and no path from en is
+# timed. Two flops retime the reset release on the gated clock. The flow
+# report lists the checks that this exception removes.
 
 set_false_path -from [get_ports en]

@@ -38,6 +38,18 @@ def route_violations(metrics_path, drc_report_path):
     return count
 
 
+def limit_violations(metrics_path):
+    """Slew, capacitance and fanout violations in the flow's final report."""
+    try:
+        metrics = json.loads(Path(metrics_path).read_text())
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{metrics_path}: {error}")
+    counts = [metrics.get(f"finish__timing__drv__max_{limit}") for limit in ("slew", "cap", "fanout")]
+    if not all(isinstance(count, int) and count >= 0 for count in counts):
+        raise MeasureError(f"{metrics_path}: no slew, capacitance and fanout violation counts")
+    return sum(counts)
+
+
 def corner_slacks(text, corner, source):
     """(setup, hold) worst slack in ns of one corner's report."""
     found = {}
@@ -101,6 +113,7 @@ def main():
     try:
         violations = route_violations(work / "logs/ihp-sg13g2/sequencer/base/5_2_route.json",
                                       work / "reports/ihp-sg13g2/sequencer/base/5_route_drc.rpt")
+        limits = limit_violations(work / "logs/ihp-sg13g2/sequencer/base/6_report.json")
         setup, hold, listed = {}, {}, {}
         for corner in CORNERS:
             path = work / f"timing_{corner}.rpt"
@@ -118,6 +131,7 @@ def main():
         print(f"{corner}: setup slack {setup[corner]:.3f} ns, hold slack {hold[corner]:.3f} ns")
         for check, slack in listed[corner].items():
             print(f"{corner}: {check} {slack:.3f} ns under the en exception, not signed")
+    print(f"slew, capacitance and fanout limits: {limits} violations in the flow's final report")
     print(f"violations = {violations}")
     print(f"setup_slack_ns = {min(setup.values()):.4f}")
     print(f"hold_slack_ns = {min(hold.values()):.4f}")

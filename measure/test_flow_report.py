@@ -13,6 +13,7 @@ HERE = Path(__file__).resolve().parent
 
 METRICS = "logs/ihp-sg13g2/sequencer/base/5_2_route.json"
 DRC = "reports/ihp-sg13g2/sequencer/base/5_route_drc.rpt"
+FINAL = "logs/ihp-sg13g2/sequencer/base/6_report.json"
 
 
 def path(check, kind, slack):
@@ -54,9 +55,16 @@ class FlowReportTest(unittest.TestCase):
         (self.work / METRICS).parent.mkdir(parents=True, exist_ok=True)
         (self.work / DRC).parent.mkdir(parents=True, exist_ok=True)
         (self.work / METRICS).write_text(json.dumps({"detailedroute__route__drc_errors": count}))
+        self.limits(0, 0, 0)
         entries = count if listed is None else listed
         (self.work / DRC).write_text("".join(f"violation type: Short\n\tsrcs: net{i} net{i + 1}\n"
                                              for i in range(entries)))
+
+    def limits(self, slew, cap, fanout):
+        (self.work / FINAL).write_text(json.dumps({"finish__timing__drv__max_slew": slew,
+                                                   "finish__timing__drv__max_cap": cap,
+                                                   "finish__timing__drv__max_fanout": fanout,
+                                                   "finish__timing__drv__max_fanout_limit": 8}))
 
     def write(self, slow, fast):
         (self.work / "timing_slow.rpt").write_text(slow)
@@ -120,6 +128,21 @@ class FlowReportTest(unittest.TestCase):
         result, _ = self.measure()
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("synchroniser recovery, synchroniser removal", result.stderr)
+
+    def test_limit_violations_summed(self):
+        self.limits(2, 0, 1)
+        self.write(report("slow", 6.29, 0.29), report("fast", 6.92, 0.12))
+        result, figures = self.measure()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("limits: 3 violations", result.stdout)
+        self.assertEqual(figures["violations"], 0)
+
+    def test_missing_limit_counts_fail(self):
+        (self.work / FINAL).write_text(json.dumps({"finish__timing__drv__max_slew": 0}))
+        self.write(report("slow", 6.29, 0.29), report("fast", 6.92, 0.12))
+        result, _ = self.measure()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("fanout violation counts", result.stderr)
 
     def test_report_and_metrics_disagree(self):
         self.route(2, listed=1)

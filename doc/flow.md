@@ -68,7 +68,8 @@ The flow bench was run once with `signoff sim signoff/strip.toml flow --out buil
 | worst hold slack (ns)      | at least 0 | 0.294 | 0.124 | 0.1241       |
 
 The routed result holds 40 kit cells (9 flops, 3 clock buffers and one dummy clock load among them) and
-1939 fill cells, at 9.7% utilisation of the core, with no antenna violation.
+1939 fill cells, at 9.7% utilisation of the core, with no antenna violation and no slew, capacitance or
+fanout violation in the flow's final report.
 
 flow/report.tcl then lifts the exception and lists, from the same routed result, the checks that it
 removes, with en timed from the clk edge at the port. They are not signed, and measure/flow_report.py
@@ -113,7 +114,7 @@ and the repair buffers that the flow adds.
 
 ## 6. Run time
 
-The flow bench took 110.6 s of CPU time and 115.5 s of wall time (flow_try). Clock tree synthesis and
+The flow bench took 103.3 s of CPU time and 98.5 s of wall time (flow_try). Clock tree synthesis and
 global and detailed routing take 47 s of it, and the make steps of ORFS around them most of the rest. The
 sleep and power decks took 1024 s and 884 s of ngspice time (flow_sleep, flow_power), each on one core
 beside the other.
