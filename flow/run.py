@@ -41,7 +41,7 @@ def main():
         shutil.rmtree(work / folder, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
     results = work / "results/ihp-sg13g2/sequencer/base"
-    # one goal after the other: 6_final.sdc has no rule until the route is done
+    # 6_final.sdc has no rule until the route is done, so the goals go in order
     run(["make", "-C", str(flow_home), f"DESIGN_CONFIG={ROOT / 'flow/config.mk'}", f"WORK_HOME={work}",
          "NUM_CORES=1", str(results / "6_final.v"), str(results / "6_final.sdc"), str(results / "6_final.cdl")],
         work / "flow.log")

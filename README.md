@@ -122,8 +122,8 @@ yet, so `signoff run` ends SIGNOFF OPEN, with every open item in signoff/pending
 
 The sequencer goes through the stock OpenROAD flow for ihp-sg13g2 at 108.48 MHz (flow/run.py). The
 routed result is timed at the slow and fast Liberty corners with a 5% derate, and the table below gives
-the worst figures (flow bench, run flow_try). doc/flow.md gives the settings and the checks that the
-asynchronous en removes from timing.
+the worst figures (flow bench, run flow_try, 2026-12-21). doc/flow.md gives the settings and the checks
+that the asynchronous en removes from timing.
 
 | row | limit | figure |
 |-----|-------|--------|
