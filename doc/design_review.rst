@@ -102,7 +102,7 @@ a record.
      - d_cosim has no supply pins, so the sequencer's leakage was absent from
        the sleep and power decks.
      - medium
-     - The sleep and power decks run the synthesised sequencer from the kit's
+     - The sleep and power decks run the routed sequencer from the kit's
        cell netlists on vdd, with clk_seq from the real phases block.
      - The sleep deck prints idd_on_cold_ua and idd_on_wake_ua (always-on)
        beside idd_ua, from a cold start and after a wake.
@@ -114,8 +114,9 @@ a record.
        the en gate kept as an isolation cell with a written exception.
      - tb/sequencer_tb.sv sweeps en pulses of 1 to 20 ns over a clock period,
        on the bench clock and on the model's clk_seq, in Icarus and Verilator
-       (bench logic, row logic_bench). The flow's timing report waits for the
-       flow.
+       (bench logic, row logic_bench). The flow bench's timing report lists the
+       clock-gating, recovery and removal checks under the en exception at
+       both corners, and fails without them (doc/flow.md, section 4).
    * - R11
      - Four corners, six mismatch samples and the faults cost about 270
        CPU-minutes, 137 minutes on two cores.
