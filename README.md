@@ -123,14 +123,14 @@ yet, so `signoff run` ends SIGNOFF OPEN, with every open item in signoff/pending
 
 The sequencer goes through the stock OpenROAD flow for ihp-sg13g2 at 108.48 MHz (flow/run.py). The
 routed result is timed at the slow and fast Liberty corners with a 5% derate, and the table below gives
-the worst figures (flow bench, run flow_try, 2026-12-21). doc/flow.md gives the settings and the checks
+the worst figures (flow bench, run flow_merged, 2026-12-21). doc/flow.md gives the settings and the checks
 that the asynchronous en removes from timing.
 
 | row | limit | figure |
 |-----|-------|--------|
 | routing violations | 0 | 0 |
-| worst setup slack (ns) | at least 0 | 5.931 (slow) |
-| worst hold slack (ns) | at least 0 | 0.124 (fast) |
+| worst setup slack (ns) | at least 0 | 5.949 (slow) |
+| worst hold slack (ns) | at least 0 | 0.123 (fast) |
 
 ## 3. Use
 

@@ -5,9 +5,8 @@
 The wake-up sequencer (rtl/sequencer.sv) is synthesised, placed and routed by the stock
 OpenROAD-flow-scripts flow for ihp-sg13g2 with sg13g2_stdcell. flow/run.py runs ORFS from $FLOW_HOME with
 flow/config.mk as the design configuration and flow/sequencer.sdc as its constraints, in a work folder
-under build/ (build/flow for `make flow`, the run folder for the flow bench). Synthesis takes the
-SYNTHESIS branch of the RTL, in which en gates clk in the kept sg13g2_and2_1 `isolation` and resets every
-flop.
+under build/ (build/flow for `make flow`, the run folder for the flow bench). Synthesis reads the same
+source as simulation, in which en gates clk in the kept sg13g2_and2_1 `isolation` and resets every flop.
 
 The routed result is timed by OpenSTA (flow/report.tcl) on the flow's final database, with the parasitics
 that OpenRCX extracts in the flow's last step. Each Liberty corner is timed in a session of its own,
@@ -58,14 +57,14 @@ pulses of 1 to 20 ns over the clock phase and checks that run rises after the de
 
 ## 4. Results
 
-The flow bench was run once with `signoff sim signoff/strip.toml flow --out build/signoff/flow_try` on
-2026-12-21. The table gives its figures at each corner, and the worst of the two is the bench's figure.
+The flow bench was run with `signoff sim signoff/strip.toml flow --out build/signoff/flow_merged` on
+2026-12-21, on the source in which simulation and synthesis share the isolation cell. The table gives its figures at each corner, and the worst of the two is the bench's figure.
 
 | figure                     | limit      | slow  | fast  | bench figure |
 |----------------------------|------------|-------|-------|--------------|
 | routing violations         | 0          |       |       | 0            |
-| worst setup slack (ns)     | at least 0 | 5.931 | 6.775 | 5.9312       |
-| worst hold slack (ns)      | at least 0 | 0.294 | 0.124 | 0.1241       |
+| worst setup slack (ns)     | at least 0 | 5.949 | 6.782 | 5.9489       |
+| worst hold slack (ns)      | at least 0 | 0.292 | 0.123 | 0.1233       |
 
 The routed result holds 40 kit cells (9 flops, 3 clock buffers and one dummy clock load among them) and
 1939 fill cells, at 9.7% utilisation of the core, with no antenna violation and no slew, capacitance or
@@ -77,12 +76,12 @@ fails when one of them is missing from the list. The table gives the worst slack
 
 | check under the en exception                 | slow   | fast   |
 |----------------------------------------------|--------|--------|
-| clock gating setup at isolation              | 9.042  | 9.139  |
-| clock gating hold at isolation               | -4.460 | -4.544 |
-| recovery, every flop                         | 8.791  | 9.048  |
-| removal, every flop                          | -0.080 | -0.041 |
-| recovery, synchroniser                       | 8.791  | 9.048  |
-| removal, synchroniser                        | -0.080 | -0.041 |
+| clock gating setup at isolation              | 9.021  | 9.131  |
+| clock gating hold at isolation               | -4.445 | -4.538 |
+| recovery, every flop                         | 8.754  | 9.032  |
+| removal, every flop                          | -0.048 | -0.031 |
+| recovery, synchroniser                       | 9.164  | 9.205  |
+| removal, synchroniser                        | -0.048 | -0.031 |
 
 The gating hold check fails by about half a clock period, since en changes at the rising clk edge and the
 check wants it stable while clk is high. The removal check fails by tens of picoseconds at the first
@@ -114,7 +113,7 @@ and the repair buffers that the flow adds.
 
 ## 6. Run time
 
-The flow bench took 103.3 s of CPU time and 98.5 s of wall time (flow_try). Clock tree synthesis and
+The flow bench took 100.9 s of CPU time and 96.0 s of wall time (flow_merged). Clock tree synthesis and
 global and detailed routing take 47 s of it, and the make steps of ORFS around them most of the rest. The
 sleep and power decks took 1024 s and 884 s of ngspice time (flow_sleep, flow_power), each on one core
 beside the other.
