@@ -66,7 +66,7 @@ The flow bench was run with `signoff sim signoff/strip.toml flow --out build/sig
 | worst setup slack (ns)     | at least 0 | 5.949 | 6.782 | 5.9489       |
 | worst hold slack (ns)      | at least 0 | 0.292 | 0.123 | 0.1233       |
 
-The routed result holds 40 kit cells (9 flops, 3 clock buffers and one dummy clock load among them) and
+The routed result of flow_merged holds 39 kit cells with devices (9 flops and 3 clock buffers among them) and
 1939 fill cells, at 9.7% utilisation of the core, with no antenna violation and no slew, capacitance or
 fanout violation in the flow's final report.
 

@@ -7,7 +7,7 @@ vdd. Its clock is clk_seq from the phase generator's divider, gated by en in a k
 (sg13g2_and2_1, instance isolation), so a floating clk_seq draws nothing while vdds is down. en resets
 every flop asynchronously, and two flops release the reset on the gated clock. A five-bit counter then
 raises run and ready at fixed gated clock edges. The stock ORFS flow synthesises it to 30 kit cells and
-routes it with 40 (doc/flow.md).
+routes it with 39 (doc/flow.md).
 
 The same source is simulated and synthesised. Simulation reads the kit's own Verilog model of
 sg13g2_and2_1, and the only construct read differently is the x filter on clk (`clk === 1'b1`), which

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The sequencer (rtl/sequencer.sv) runs on vdd. Its clock is clk_seq gated by en in a kept sg13g2_and2_1, en resets every flop asynchronously, and two flops release the reset on the gated clock. pwr and hold follow en at once. run rises and hold falls at the 10th gated clock edge after en rises, and ready rises at the 22nd. The stock ORFS flow synthesises, places and routes it into 40 kit cells (flow/run.py), and flow/cdl_to_spice.py writes OpenROAD's CDL of the routed result as the SPICE subcircuit of the sleep and power decks. Sections 3 and 4 concern the Yosys script and converter that the flow replaced (rtl/synth.ys, rtl/cells_to_spice.py).
+The sequencer (rtl/sequencer.sv) runs on vdd. Its clock is clk_seq gated by en in a kept sg13g2_and2_1, en resets every flop asynchronously, and two flops release the reset on the gated clock. pwr and hold follow en at once. run rises and hold falls at the 10th gated clock edge after en rises, and ready rises at the 22nd. The stock ORFS flow synthesises, places and routes it into 39 kit cells with devices (flow/run.py), and flow/cdl_to_spice.py writes OpenROAD's CDL of the routed result as the SPICE subcircuit of the sleep and power decks. Sections 3 and 4 concern the Yosys script and converter that the flow replaced (rtl/synth.ys, rtl/cells_to_spice.py).
 
 ## 2. Reset lost under d_cosim
 
