@@ -1,0 +1,170 @@
+# poplar-strip datasheet
+
+## 1. Description
+
+poplar-strip is a discrete-time IF receive strip for the 433.92 MHz band on IHP SG13G2, built with 1.2 V
+sg13_lv devices. It takes the antenna port through an off-chip coupling capacitor and delivers a complex IF
+at fLO/16 = 27.12 MHz to a sampling ADC. The strip is clocked at 4fLO = 1735.68 MHz, and its passband centre
+follows that clock and one capacitor ratio, fc = fLO/(2 pi) arctan(CR/CH).
+
+A resistive-feedback inverter transconductor (lnta) drives a 25% four-phase passive mixer with windowed
+integration into the history capacitors of a first complex charge-sharing filter (sampler). An inverter
+gm-cell (gm_if) drives a second charge-sharing filter (csbpf), which is loaded by the next ADC's 500 fF
+sampling capacitors. A header switch powers the strip down between polls, and a wake-up sequencer on the
+always-on supply brings it back in a bounded time. The mixer and first filter are drawn in Magic and
+simulated after extraction; the other blocks are schematics.
+
+Every figure below comes from a simulation, and each table names the run folder under build/signoff (or
+the make target) that made it. Figures marked extracted simulate the drawn sampler with its extracted
+wiring capacitance in the whole strip, schematic ones the sampler's schematic, and model ones the
+real-number model of section 8.
+
+## 2. Pins
+
+The pins of the macro are listed in the table below.
+
+| pin                        | direction | function                                                        |
+|----------------------------|-----------|-----------------------------------------------------------------|
+| rf_in                      | in        | antenna port, 50 ohm source, AC-coupled off chip                |
+| clk4                       | in        | 4fLO clock, 1735.68 MHz, rail to rail                           |
+| en                         | in        | enable, asynchronous; low powers the strip down                 |
+| ready                      | out       | high once the strip is receiving                                |
+| if_ip, if_in, if_qp, if_qn | out       | complex IF, z = (if_ip - if_in) + j (if_qp - if_qn)              |
+| if_clk                     | out       | sample clock for the ADC at fLO, three quarters of an LO cycle after each rotation edge |
+| vdd                        | supply    | 1.2 V, always on                                                |
+| vss                        | supply    | ground                                                          |
+
+## 3. Operating conditions
+
+The strip is specified over the conditions below. The locked corners combine them as in the second table.
+
+| parameter          | min   | typ     | max   | unit |
+|--------------------|-------|---------|-------|------|
+| supply vdd         | 1.08  | 1.20    | 1.32  | V    |
+| temperature        | -40   | 25      | 125   | C    |
+| clk4 frequency     |       | 1735.68 |       | MHz  |
+| source impedance   |       | 50      |       | ohm  |
+| IF load            |       | 500     |       | fF on each output |
+
+| corner  | process | vdd    | temperature | resistors, capacitors, HBT |
+|---------|---------|--------|-------------|----------------------------|
+| tt      | tt      | 1.20 V | 25 C        | typical                    |
+| ss_cold | ss      | 1.08 V | -40 C       | wcs                        |
+| ss_hot  | ss      | 1.08 V | 125 C       | wcs                        |
+| ff_hot  | ff      | 1.32 V | 125 C       | bcs                        |
+
+## 4. Receive characteristics
+
+The table gives the whole strip on transistors with the extracted sampler, woken by its sequencer, at
+each corner. The figures come from the chain bench (`signoff sim`, 2026-12-20, run folders b4_mm for tt,
+ss_hot and ff_hot and b4_ssc for ss_cold), which the clean-clone CI runs of 2026-12-20 and 2026-12-21
+repeated to the last digit. Gain is referred to the open-circuit voltage of the 50 ohm source.
+
+| parameter                                  | limit            | tt    | ss_cold | ss_hot | ff_hot |
+|--------------------------------------------|------------------|-------|---------|--------|--------|
+| conversion gain at 27.12 MHz (dB)          | at least 30      | 37.83 | 32.57   | 30.80  | 40.12  |
+| passband centre (MHz)                      | 25.764 to 28.476 | 27.42 | 27.49   | 27.51  | 26.02  |
+| rejection of 3fLO + fIF at -fIF (dB)       | at least 45      | 48.73 | 49.55   | 53.16  | 47.87  |
+| wake, en to gain within 1 dB (ns)          | at most 250      | 161.6 | 146.7   | 158.8  | 150.5  |
+| gain drift over the last four IF periods (dB) | within 0.1    | -0.035 | 0.075  | 0.017  | -0.032 |
+| first filter's own centre (MHz), sampler_pole | 25.764 to 28.476 | 27.28 | 28.31 | 28.21 | 26.01 |
+
+The first filter's own centre comes from the sampler_pole bench on the extracted core (b4_poles) and is
+the row of signoff/sampler.toml. The schematic strip, run with `--schematic` (b4_sch), gives 0.8 to 0.9 dB
+more gain and a centre 0.3 to 0.6 MHz lower, 25.43 MHz at ff_hot, because the drawn wiring lowers the
+effective ratio of the first filter.
+
+Six fixed-seed mismatch samples (seeds 1 to 6) of the same bench give the ranges below. The tt samples
+hold the locked mismatch rows; ss_hot and ff_hot come from `make mismatch` (b4_mm).
+
+| parameter              | limit            | tt             | ss_hot                          | ff_hot                          |
+|------------------------|------------------|----------------|---------------------------------|---------------------------------|
+| conversion gain (dB)   | at least 30      | 35.94 to 38.66 | 28.81 to 31.53, one refused     | 39.55 to 40.12, one refused     |
+| rejection (dB)         | at least 45      | 48.07 to 52.45 | 47.85 to 54.33                  | 47.41 to 48.48                  |
+| passband centre (MHz)  | 25.764 to 28.476 | 27.18 to 27.54 | 27.11 to 27.70                  | 25.58 to 26.69                  |
+| wake (ns)              | at most 250      | 159.2 to 163.9 | 159.4 to 163.4                  | 148.2 to 152.9                  |
+
+A refused sample is one whose gain still moved by more than 0.1 dB over the reference window, so the
+chain measure gives no figure for it. The misses at ss_hot and ff_hot are listed in section 12.
+
+## 5. Wake-up
+
+en rising sets pwr and hold at once, and the header brings vdds up within about 20 ns. The phase
+generator's divider then clocks the sequencer with clk_seq at fLO/4. The sequencer raises run and drops
+hold at the 10th rising clk_seq edge after en, and raises ready at the 22nd (doc/sequencer.md). The
+figure shows the chain at tt (b4_mm): the gain over a sliding window of one IF period reaches 1 dB of its
+final value 161.6 ns after en, and ready follows at about 200 ns.
+
+![Wake-up at tt](wake.png)
+
+## 6. Power
+
+The power rows simulate the sequencer at transistor level from the routed netlist of its OpenROAD flow
+(`signoff sim`, 2026-12-21). Of the power-down current at ff_hot, 1.32 uA flows in the always-on
+sequencer and 8.67 uA through the header into the strip (m_sleep).
+
+| parameter                                  | limit       | corner | figure | run       |
+|--------------------------------------------|-------------|--------|--------|-----------|
+| active power, phase generator included (mW) | at most 14 | tt     | 8.09   | m_power   |
+| power-down current, en low, clock stopped (uA) | at most 20 | ff_hot | 9.995  | m_sleep   |
+
+## 7. Linearity and noise
+
+In-band IIP3 is taken from two tones at fLO + 5/4 fIF and fLO + 6/4 fIF, whose lower third-order product
+falls on fIF, at three levels and every corner (`make iip3`, runs iip3_CORNER, 2026-12-21). It is a
+stretch row of the specification, with a goal of at least -15 dBm.
+
+The table gives the intercept and the third-order product against each tone at the output, for each
+level. At ss_hot and ff_hot the product follows the cubic law, and the intercept stays within 1.1 dB over
+the three levels. At tt it moves by 1.8 dB, and at ss_cold by 6.8 dB, where the product at the lowest level
+lies 60 dB below the tones, so there the intercept holds for one level only. The strip misses the stretch
+goal at every corner and level, by the most at ff_hot, where the gain is highest.
+
+| tone level, each tone (mV, dBm available) | IIP3 tt (dBm) | ss_cold | ss_hot | ff_hot | IM3 tt (dBc) | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| 2, -50.0 | -26.2 | -18.7 | -21.2 | -30.1 | -44.9 | -60.0 | -55.0 | -36.9 |
+| 3.5, -45.1 | -24.4 | -24.6 | -20.3 | -29.8 | -38.6 | -38.4 | -47.1 | -27.2 |
+| 5, -42.0 | -26.2 | -25.5 | -20.8 | -29.1 | -28.3 | -30.3 | -39.7 | -21.6 |
+
+The noise figure is an estimate from .noise on the transconductor plus the filters' kT/C, since ngspice
+has no periodic noise analysis. It gives 22.57, 23.52, 23.85 and 22.19 dB at tt, ss_cold, ss_hot and
+ff_hot (noise bench, b4_tt and b4_noise) against a stretch goal of 8 dB, nearly all of it from lnta.
+
+## 8. Real-number model
+
+MODEL_SECTION
+
+## 9. Sequencer
+
+The sequencer is synthesised, placed and routed by the stock OpenROAD flow for sg13g2_stdcell at
+108.48 MHz and timed at the slow and fast Liberty corners with a 5% derate (doc/flow.md). Its
+self-checking testbench runs around the real-number model in Icarus and Verilator, with en pulses of 1 to
+20 ns at swept clock phases and slow clock edges, and a reset test in Icarus (doc/sequencer.md).
+
+| parameter                         | limit      | figure | run         |
+|-----------------------------------|------------|--------|-------------|
+| routing violations                | 0          | 0      | flow_merged |
+| worst setup slack (ns)            | at least 0 | 5.949  | flow_merged |
+| worst hold slack (ns)             | at least 0 | 0.123  | flow_merged |
+| failed checks of the bench        | 0          | LOGIC_FAILURES | LOGIC_RUN |
+| unknown outputs after reset       | 0          | LOGIC_UNKNOWN  | LOGIC_RUN |
+
+## 10. Layout
+
+The mixer and first filter (sampler) are drawn by layout/sampler.tcl. The CH1 and CR1 units of the four
+branches share one common-centroid array with a ring of dummies, and the four mixer switches sit together
+with equal wiring to rf. The drawn cell passes the kit's DRC and matches its schematic in LVS, and
+occupies 20806 um2 (`signoff run signoff/sampler.toml` in the clean-clone CI run of 2026-12-21).
+
+![Sampler layout](sampler_layout.png)
+
+## 11. Corners beyond the locked set
+
+Each block's shortest bench and the whole strip were run at five crossings of process, supply and
+passives that the specification's ranges allow (doc/crossed_corners.md). No block stopped working, and the
+strip meets every receive row at each crossing. The second filter stage alone moves up, to 33.53 MHz at
+ss_cold_hv and 32.15 MHz at ff_hot_wcs.
+
+## 12. Open items
+
+OPEN_ITEMS
