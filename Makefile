@@ -19,7 +19,8 @@ COMMA        := ,
 LEAVES       := bias lnta phases sampler gm_if csbpf header
 NETLISTS     := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl layout chain test unit logic-test signoff blocks reference mismatch crossed clean
+.PHONY: all netlists rtl layout chain test unit logic-test signoff blocks reference mismatch crossed clean \
+        model model-typical
 
 all: netlists rtl layout chain
 
@@ -76,6 +77,33 @@ logic-test: $(RTL) tb/sequencer_tb.sv
 	@grep -q '^sequencer_tb PASS' build/tb/sequencer_tb.log
 
 # ------------------------------------------------------------------------------
+# Real-number model
+# ------------------------------------------------------------------------------
+
+MODEL        := model/strip_model.sv model/strip_typical.svh tb/strip_model_tb.sv
+VERILATOR    := verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY
+
+build/model/strip_model.vvp: $(MODEL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ model/strip_model.sv tb/strip_model_tb.sv
+
+build/model/verilator/strip_model: $(MODEL)
+	@mkdir -p $(@D)
+	$(VERILATOR) --top-module strip_model_tb -Mdir $(@D) -o strip_model model/strip_model.sv tb/strip_model_tb.sv \
+	    > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
+
+# the typical set in both simulators, which must write the same samples
+model: build/model/strip_model.vvp build/model/verilator/strip_model
+	vvp -n build/model/strip_model.vvp +out=build/model/icarus.dat
+	build/model/verilator/strip_model +out=build/model/verilator.dat
+	cmp build/model/icarus.dat build/model/verilator.dat
+
+# renews the committed typical set from the model bench at tt
+model-typical: netlists layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/signoff/model_typical
+	cp build/signoff/model_typical/spec/model/tt/strip_params.svh model/strip_typical.svh
+
+# ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 
@@ -125,7 +153,7 @@ crossed: netlists rtl layout
 unit:
 	$(PYTHON) -m unittest discover -s measure -p 'test_*.py'
 
-test: netlists rtl layout unit logic-test signoff
+test: netlists rtl layout model unit logic-test signoff
 
 signoff: netlists rtl layout
 	@for config in signoff/*.toml; do \

@@ -29,6 +29,14 @@ class CputimeTest(unittest.TestCase):
         self.assertEqual(sorted(times[("strip", "chain")]), [(300.5, 100, 300), (450.25, 100, 300)])
         self.assertEqual(times[("strip", "noise")], [(9.0, 300, 900)])
 
+    def test_command_bench_with_model_logs(self):
+        root = Path(tempfile.mkdtemp())
+        log(root / "strip/spec/model/tt", "parameters.log", 16, points=0, iterations=0)
+        log(root / "strip/spec/model/tt", "strip.log", 340, points=14000, iterations=56000)
+        (root / "strip/spec/model/tt/model_wanted.log").write_text("strip_model_tb: 40 clk_seq edges, done\n")
+        times = bench_times(root)
+        self.assertEqual(times[("strip", "model")], [(356.0, 14000, 56000)])
+
     def test_counts_follow_their_run(self):
         root = Path(tempfile.mkdtemp())
         log(root / "strip/spec/chain/tt", "run.log", 10, points=59251, iterations=180000)
