@@ -20,7 +20,7 @@ LEAVES       := bias lnta phases sampler gm_if csbpf header
 NETLISTS     := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists rtl layout chain test unit logic-test signoff blocks reference mismatch crossed clean \
-        model model-typical
+        model model-typical model-sweep
 
 all: netlists rtl layout chain
 
@@ -102,6 +102,12 @@ model: build/model/strip_model.vvp build/model/verilator/strip_model
 model-typical: netlists layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/signoff/model_typical
 	cp build/signoff/model_typical/spec/model/tt/strip_params.svh model/strip_typical.svh
+
+# passband, image, RF-node and shaping sweeps of the typical set, with the
+# transistor gain and rejection of the chain at tt beside the model
+model-sweep: build/model/strip_model.vvp
+	set -o pipefail; $(PYTHON) measure/model_sweep.py --plot doc/model_response.png --strip 37.83 48.73 \
+	    | tee build/model/sweep.md
 
 # ------------------------------------------------------------------------------
 # Benches

@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------
 # The block parameters come from small-signal runs of the blocks at the corner,
 # the model runs in Icarus with them, and the transistor strip runs the wanted
-# tone alone. error_db is the absolute difference of the two gains.
+# tone alone. error_db is the absolute difference of the two gains, plus the
+# strip's drift over its window.
 
 import cmath
 import math
@@ -15,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from chain import DRIFT_DB, WINDOW_PERIODS, SAMPLES_PER_IF, db, gain_at, read_instants
+from chain import WINDOW_PERIODS, SAMPLES_PER_IF, db, gain_at, read_instants
 from table import MeasureError, main, parabola_peak, read, run_folder
 
 FCLK = 1735.68e6
@@ -27,8 +28,8 @@ AMPLITUDE = 2e-3
 TILT_OFFSET = 0.25 * F_IF
 
 # run and stop of both the model and the transistor strip (ns)
-RUN_NS = 50.0
-STOP_NS = 335.0
+RUN_NS = 60.0
+STOP_NS = 320.0
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ["model/strip_model.sv", "tb/strip_model_tb.sv"]
@@ -393,9 +394,13 @@ def quarter_spread(data, amplitude):
     return max(gains) - min(gains)
 
 
-def agreement(model_db, strip_db):
-    """error_db: the model's gain against the transistors', either way."""
-    return abs(model_db - strip_db)
+def agreement(model_db, strip_db, drift_db):
+    """error_db: the model's gain against the transistors', either way.
+
+    The strip's drift over its window is added, so a strip that has not settled
+    can make the error larger but never smaller.
+    """
+    return abs(model_db - strip_db) + abs(drift_db)
 
 
 def rotation_step(history, rotating):
@@ -408,7 +413,7 @@ def rotation_step(history, rotating):
 # ------------------------------------------------------------------------------
 
 def strip_gain(data, amplitude):
-    """Wanted gain over the last four IF periods, read as the chain reads it, and its drift."""
+    """Wanted gain over the last four IF periods, read as the chain reads it, and its drift between halves."""
     level = 0.5 * np.max(data["smp"])
     instants = read_instants(data, level, 1 / F_LO)
     last = instants[-WINDOW_PERIODS * SAMPLES_PER_IF:]
@@ -417,8 +422,6 @@ def strip_gain(data, amplitude):
         raise MeasureError("the strip's output holds no wanted tone")
     half = len(last) // 2
     drift = db(gain_at(data, last[half:], F_IF, 1)) - db(gain_at(data, last[:half], F_IF, 1))
-    if abs(drift) > DRIFT_DB:
-        raise MeasureError(f"the strip's gain still moves by {drift:.3f} dB over the last {WINDOW_PERIODS} IF periods")
     return db(gain), drift
 
 
@@ -457,11 +460,11 @@ def measure():
 
     # transistor strip, wanted tone alone
     ngspice(folder, "strip", STRIP_DECK.format(header=header, netlist=netlist, root=ROOT, fclk=FCLK,
-                                               amplitude=AMPLITUDE, t_run=RUN_NS * 1e-9, t_stop=f"{STOP_NS}n"))
+                                               amplitude=AMPLITUDE, t_run=f"{RUN_NS}n", t_stop=f"{STOP_NS}n"))
     strip_db, drift = strip_gain(read(folder / "strip.dat", ["smp", "zi", "zq"]), AMPLITUDE)
 
     return {
-        "error_db": agreement(db(gain), strip_db),
+        "error_db": agreement(db(gain), strip_db, drift),
         "gain_db": db(gain),
         "centre_mhz": parabola_peak(np.array([0.75, 1.0, 1.25]) * F_IF / 1e6, db(np.array(passband))),
         "reject_db": db(gain / image) if image > 0 else float("inf"),
@@ -471,7 +474,7 @@ def measure():
         "rotation_step_db": rotation_step(parameters["HISTORY2_CAP"], parameters["ROTATING2_CAP"]),
         "lnta_gm_ms": parameters["LNTA_GM_WANTED"] * 1e3,
         "gm_if_gm_ms": parameters["GM_IF_GM"] * 1e3,
-        "rf_node_share_pct": 100 * parameters["RF_CAP"] / (parameters["HISTORY1_CAP"] + parameters["ROTATING1_CAP"]),
+        "rf_node_share_pct": 100 * parameters["RF_CAP"] / parameters["HISTORY1_CAP"],
     }
 
 

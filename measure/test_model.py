@@ -118,9 +118,11 @@ class ReadTest(unittest.TestCase):
     def test_rotation_step_of_the_ideal_ratio(self):
         self.assertAlmostEqual(model.rotation_step(1.0, math.tan(math.pi / 8)), -20 * math.log10(0.7654), places=3)
 
-    def test_agreement_is_absolute(self):
-        self.assertAlmostEqual(model.agreement(37.5, 36.0), 1.5)
-        self.assertAlmostEqual(model.agreement(36.0, 37.5), 1.5)
+    def test_agreement_is_absolute_and_counts_the_drift(self):
+        self.assertAlmostEqual(model.agreement(37.5, 36.0, 0.0), 1.5)
+        self.assertAlmostEqual(model.agreement(36.0, 37.5, 0.0), 1.5)
+        self.assertAlmostEqual(model.agreement(37.5, 37.0, 0.25), 0.75)
+        self.assertAlmostEqual(model.agreement(37.0, 37.5, -0.25), 0.75)
 
 
 class StripTest(unittest.TestCase):
@@ -139,9 +141,15 @@ class StripTest(unittest.TestCase):
         self.assertAlmostEqual(gain_db, 20 * math.log10(70.0), places=2)
         self.assertAlmostEqual(drift, 0.0, places=3)
 
-    def test_drifting_gain_fails(self):
-        with self.assertRaisesRegex(MeasureError, "still moves"):
-            model.strip_gain(self.strip(70.0, climb_db=1.0), model.AMPLITUDE)
+    def test_drift_of_a_climbing_gain(self):
+        _, drift = model.strip_gain(self.strip(70.0, climb_db=1.0), model.AMPLITUDE)
+        self.assertAlmostEqual(drift, 0.5 * 1.0 * (4 / model.F_IF) / 360e-9, delta=0.02)
+
+    def test_strip_without_sample_clock_fails(self):
+        data = self.strip(70.0)
+        data["smp"] = np.zeros_like(data["smp"])
+        with self.assertRaisesRegex(MeasureError, "smp edges"):
+            model.strip_gain(data, model.AMPLITUDE)
 
     def test_image_side_is_not_read_as_wanted(self):
         image, wanted = self.strip(70.0), self.strip(0.07)

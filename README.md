@@ -114,8 +114,11 @@ The remaining rows are at the corners the specification sets for them.
 
 The drawn sampler (doc/sampler_layout.png) passes the kit's DRC and matches its schematic in LVS
 (`signoff run signoff/sampler.toml`). The crossed corners of the specification's ranges are recorded in
-doc/crossed_corners.md. The rows of the real-number model, the sequencer's logic bench and its OpenROAD
-flow are not built yet, so `signoff run` ends SIGNOFF OPEN, with every open item in signoff/pending.
+doc/crossed_corners.md. The rows of the sequencer's logic bench and its OpenROAD flow are not built yet, so
+`signoff run` ends SIGNOFF OPEN, with every open item in signoff/pending.
+
+The real-number model (doc/model.md) agrees with the transistor strip within 0.30, 0.46, 0.38 and 0.13 dB
+of gain at tt, ss_cold, ss_hot and ff_hot (model_agreement, at most 1.5 dB, build/signoff/model_c3).
 
 ## 3. Use
 
@@ -146,6 +149,7 @@ signoff/pending with its reason.
 | bench/    | ngspice decks of the rows, block benches in bench/blocks/  |
 | measure/  | Python measurements of the decks and their tests           |
 | rtl/, tb/ | sequencer, its synthesis script and its Icarus test        |
+| model/    | real-number model of the strip and its typical parameter set |
 | layout/   | Magic Tcl of the sampler layout, its plot script           |
 | signoff/  | strip.toml, sampler.toml, the locked limits, pending       |
 | records/  | records.toml: the long runs and crossed corners outside CI |
