@@ -141,7 +141,7 @@ module strip_model (
     endtask
 
     // -------------------------------------------------------------------------
-    // One quarter of the LO cycle a clk4 edge
+    // Quarter of the LO cycle
     // -------------------------------------------------------------------------
 
     task automatic advance_quarter();

@@ -135,9 +135,11 @@ this with the transistor chain.
 tests/faults/mixer_phase_swap.patch swaps the mixer phases p2 and p4 at the sampler instance of
 poplar_core. The mixer then steps with the rotation, and the wanted tone is converted to -fIF, where both
 filters reject it. The parameter deck never instantiates poplar_core, so the model keeps its gain. The
-strip deck of the bench run by hand at tt with the patched core (build/exp/fault_tt) read 2 to 13 dB over
-the last windows against the model's 37.57 dB, so error_db exceeds 24 dB. The [[fault]] entry in
-signoff/strip.toml expects spec:model_agreement to fail.
+strip deck of the bench was run by hand at tt on a copy of the core with the patch (build/exp/fault_tt,
+2026-12-21, 381 s of ngspice time). The strip read 10.64 dB with a drift of 0.21 dB against the model's
+37.57 dB, which gives error_db = 27.15 dB. The [[fault]] entry in signoff/strip.toml expects
+spec:model_agreement to fail. signoff's faults check itself was not run, because it also reruns the
+sleep bench for the header fault.
 
 ## 6. Records
 
