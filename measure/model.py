@@ -6,12 +6,10 @@
 # tone alone. error_db is the absolute difference of the two gains, plus the
 # strip's drift over its window.
 
-import cmath
 import math
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np

@@ -134,12 +134,19 @@ this with the transistor chain.
 
 tests/faults/mixer_phase_swap.patch swaps the mixer phases p2 and p4 at the sampler instance of
 poplar_core. The mixer then steps with the rotation, and the wanted tone is converted to -fIF, where both
-filters reject it. The parameter deck never instantiates poplar_core, so the model keeps its gain. The
-strip deck of the bench was run by hand at tt on a copy of the core with the patch (build/exp/fault_tt,
-2026-12-21, 381 s of ngspice time). The strip read 10.64 dB with a drift of 0.21 dB against the model's
-37.57 dB, which gives error_db = 27.15 dB. The [[fault]] entry in signoff/strip.toml expects
-spec:model_agreement to fail. signoff's faults check itself was not run, because it also reruns the
-sleep bench for the header fault.
+filters reject it. The parameter deck never instantiates poplar_core, so the model keeps its gain while
+the strip loses most of it. The [[fault]] entry in signoff/strip.toml expects spec:model_agreement to fail.
+
+signoff's faults check was run with a configuration that holds only the model bench and this fault
+(`signoff run ... --only faults`, build/signoff/faultcheck, 2026-12-21). The fault was caught at every
+corner, and the clean copy met the row with the figures of section 4. The table gives the patched copy's
+figures.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|--------|----|---------|--------|--------|
+| strip_gain_db | 10.64 | 2.62 | 1.15 | 12.31 |
+| strip_drift_db | +0.213 | +0.883 | +0.108 | +0.220 |
+| error_db | 27.15 | 30.40 | 29.41 | 27.94 |
 
 ## 6. Records
 
