@@ -20,7 +20,7 @@ LEAVES       := bias lnta phases sampler gm_if csbpf header
 NETLISTS     := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists rtl layout chain test unit logic-test signoff blocks reference mismatch crossed clean \
-        model model-typical model-sweep
+        model model-typical model-sweep model-mismatch
 
 all: netlists rtl layout chain
 
@@ -108,6 +108,10 @@ model-typical: netlists layout
 model-sweep: build/model/strip_model.vvp
 	set -o pipefail; $(PYTHON) measure/model_sweep.py --plot doc/model_response.png --strip 37.83 48.73 \
 	    | tee build/model/sweep.md
+
+# 100 fixed-seed mismatch samples of the block parameters at tt, each through the model
+model-mismatch: netlists layout
+	signoff sim $(RECORDS) model_sample --corner tt --samples 100 -j $(JOBS) --out build/signoff/model_mismatch
 
 # ------------------------------------------------------------------------------
 # Benches

@@ -434,9 +434,8 @@ def environment():
     return header, netlist, os.environ.get("SIGNOFF_CORNER", "unnamed")
 
 
-def measure():
-    folder = run_folder()
-    header, netlist, corner = environment()
+def model_figures(folder, header, netlist, corner):
+    """Block parameters of the corner and the model's own figures with them."""
 
     # block parameters
     points = "\n".join(LNTA_POINT.format(name=name, frequency=frequency) for name, frequency in LNTA_POINTS)
@@ -456,24 +455,30 @@ def measure():
                            F_IF * share, AMPLITUDE) for share in (0.75, 1.0, 1.25)]
     image = model_gain(run_model(binary, folder, "model_image", parameters, F_IMAGE, AMPLITUDE), -F_IF, AMPLITUDE)
 
-    # transistor strip, wanted tone alone
-    ngspice(folder, "strip", STRIP_DECK.format(header=header, netlist=netlist, root=ROOT, fclk=FCLK,
-                                               amplitude=AMPLITUDE, t_run=f"{RUN_NS}n", t_stop=f"{STOP_NS}n"))
-    strip_db, drift = strip_gain(read(folder / "strip.dat", ["smp", "zi", "zq"]), AMPLITUDE)
-
-    return {
-        "error_db": agreement(db(gain), strip_db, drift),
+    return parameters, {
         "gain_db": db(gain),
         "centre_mhz": parabola_peak(np.array([0.75, 1.0, 1.25]) * F_IF / 1e6, db(np.array(passband))),
         "reject_db": db(gain / image) if image > 0 else float("inf"),
-        "strip_gain_db": strip_db,
-        "strip_drift_db": drift,
         "read_spread_db": quarter_spread(wanted, AMPLITUDE),
         "rotation_step_db": rotation_step(parameters["HISTORY2_CAP"], parameters["ROTATING2_CAP"]),
         "lnta_gm_ms": parameters["LNTA_GM_WANTED"] * 1e3,
         "gm_if_gm_ms": parameters["GM_IF_GM"] * 1e3,
         "rf_node_share_pct": 100 * parameters["RF_CAP"] / parameters["HISTORY1_CAP"],
     }
+
+
+def measure():
+    folder = run_folder()
+    header, netlist, corner = environment()
+    parameters, figures = model_figures(folder, header, netlist, corner)
+
+    # transistor strip, wanted tone alone
+    ngspice(folder, "strip", STRIP_DECK.format(header=header, netlist=netlist, root=ROOT, fclk=FCLK,
+                                               amplitude=AMPLITUDE, t_run=f"{RUN_NS}n", t_stop=f"{STOP_NS}n"))
+    strip_db, drift = strip_gain(read(folder / "strip.dat", ["smp", "zi", "zq"]), AMPLITUDE)
+
+    return {"error_db": agreement(figures["gain_db"], strip_db, drift), **figures,
+            "strip_gain_db": strip_db, "strip_drift_db": drift}
 
 
 if __name__ == "__main__":

@@ -199,4 +199,18 @@ to LNTA_GM_IMAGE (576 MHz at tt), and all four are moved by 20 % either way.
 Moving the poles by 20 % changes the gain by -3.5 and +2.2 dB, the centre by -0.26 and +0.19 MHz and the
 rejection by +3.3 and -3.0 dB. The model's rejection stays above 45 dB over the whole range.
 
-A mismatch run of the model was not made.
+`make model-mismatch` draws 100 fixed-seed mismatch samples (seeds 1 to 100) of the parameter deck at tt,
+bench model_sample in records/records.toml, and runs the model with each sample's parameters. The table
+gives the figures of that target on 2026-12-21 (build/signoff/model_mismatch, 1540 s of ngspice time), beside
+the chain's six transistor samples at tt of README.md (build/signoff/b4_mm).
+
+| figure | limit | model, 100 samples | mean | sigma | chain, 6 samples |
+|--------|-------|--------------------|------|-------|------------------|
+| gain (dB) | at least 30 | 35.46 to 38.86 | 37.19 | 0.74 | 35.94 to 38.66 |
+| rejection (dB) | at least 45 | 50.17 to 50.84 | 50.52 | 0.14 | 48.07 to 52.45 |
+| centre (MHz) | 25.764 to 28.476 | 26.82 to 27.35 | 27.23 | 0.085 | 27.18 to 27.54 |
+
+The model's four branches of a filter share one set of parameters, which the deck measures on the I+
+branch, so the record carries the mismatch of the transconductances and of that branch's capacitors but
+not the imbalance between branches. That imbalance leaks the wanted tone to the image side, which is why
+the model's rejection spreads far less than the chain's.
