@@ -212,5 +212,6 @@ the chain's six transistor samples at tt of README.md (build/signoff/b4_mm).
 
 The model's four branches of a filter share one set of parameters, which the deck measures on the I+
 branch, so the record carries the mismatch of the transconductances and of that branch's capacitors but
-not the imbalance between branches. That imbalance leaks the wanted tone to the image side, which is why
-the model's rejection spreads far less than the chain's.
+not the imbalance between branches, which mixes the two sides of the complex spectrum. The record therefore
+does not show what that imbalance does to the rejection, and its rejection spreads far less than the
+chain's.
