@@ -4,7 +4,6 @@
 
 import math
 import re
-import shutil
 import tempfile
 import unittest
 from pathlib import Path
@@ -158,7 +157,6 @@ class StripTest(unittest.TestCase):
         self.assertAlmostEqual(gain_db, 20 * math.log10(0.07), places=1)
 
 
-@unittest.skipUnless(shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not installed")
 class ModelRunTest(unittest.TestCase):
 
     @classmethod

@@ -132,8 +132,10 @@ make test     # the project's own tests, then signoff run on every configuration
 `make layout` draws the sampler into build/layout/sampler.gds, and `make blocks` runs the block
 benches at the four corners. `make reference`, `make mismatch` and `make crossed` run the records that are
 too long for CI (records/records.toml): the 2.1 us wakes, six mismatch samples at ss_hot and ff_hot, and
-each block's shortest bench at the crossed corners. The project needs ngspice 45, xschem, Magic, KLayout, Icarus Verilog,
-Yosys, Python 3 with NumPy, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command of
+each block's shortest bench at the crossed corners. `make model` runs the real-number model in Icarus and
+Verilator, and `make model-sweep` and `make model-mismatch` write its records (doc/model.md). The project
+needs ngspice 45, xschem, Magic, KLayout, Icarus Verilog, Verilator 5, Yosys, Python 3 with NumPy (and
+Matplotlib for the model's plot), the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command of
 this workplace, which runs the benches at every corner and judges each figure against the locked
 limits in signoff/. The last line of `signoff run` is its verdict.
 
