@@ -9,8 +9,11 @@ Verilator 5 (`--binary --timing`). Its parameters come from small-signal runs of
 so the model follows the transistors of that corner without any fitted factor.
 
 Each filter has four branch voltages in the rotation order I+, Q+, I-, Q-, and
-z = (v(I+) - v(I-)) + j(v(Q+) - v(Q-)). The symbols below are the parameters of section 3, with
-C1 = CH1 + CR1, C2 = CH2 + CR2 and a quarter period Tq = 1/(4 fLO).
+z = (v(I+) - v(I-)) + j(v(Q+) - v(Q-)). The symbols below stand for the parameters of section 3:
+CRF, GRF and Rmix for RF_CAP, RF_CONDUCTANCE and MIXER_SWITCH_OHM, CH, CR and Rrot for HISTORYn_CAP,
+ROTATINGn_CAP and ROTATIONn_SWITCH_OHM of filter n, G1 and G2 for HISTORY1_CONDUCTANCE and
+HISTORY2_CONDUCTANCE, and gm for GM_IF_GM. C1 = CH1 + CR1, C2 = CH2 + CR2, and a quarter period is
+Tq = 1/(4 fLO).
 
 1. LNTA. A tone of open-circuit amplitude A at frequency f drives the RF node with the current
    i(t) = gm(f) A cos(2 pi f t). gm(f) is LNTA_GM_WANTED near fLO + fIF and LNTA_GM_IMAGE near
@@ -34,22 +37,22 @@ C1 = CH1 + CR1, C2 = CH2 + CR2 and a quarter period Tq = 1/(4 fLO).
 5. Read. z is read as p4 starts, three quarters of an LO cycle after each rotation edge, as
    bench/chain.sp reads the transistor strip. The gain is the DFT of z over the last four IF periods.
 
-Every figure of this section is the model's own. The rows that judge the strip on transistors are in
-README.md.
+Each figure of this document says whether it comes from the model or from the transistors. The
+transistor runs simulate the extracted sampler and the other blocks as schematics.
 
 ## 2. Ports and use
 
 The ports are those of the analog core as the sequencer sees it. The table lists them.
 
-| port    | direction | function                                                                 |
-|---------|-----------|--------------------------------------------------------------------------|
-| clk4    | in        | 4fLO clock, 1735.68 MHz; each rising edge is one quarter of the LO cycle |
-| pwr     | in        | header on; vdds is up 35 clk4 periods (20 ns) later                      |
-| hold    | in        | every filter node and the RF node held at rest                           |
+| port    | direction | function                                                                      |
+|---------|-----------|-------------------------------------------------------------------------------|
+| clk4    | in        | 4fLO clock, 1735.68 MHz; each rising edge is one quarter of the LO cycle      |
+| pwr     | in        | header on; vdds is up 35 clk4 periods (20 ns) later                           |
+| hold    | in        | every filter node and the RF node held at rest                                |
 | run     | in        | sampled as r4 starts; the phases reach the mixer and filters from the next r1 |
-| clk_seq | out       | fLO/4 = 108.48 MHz from the rotation divider, low while vdds is down     |
-| if_clk  | out       | sample clock of z at fLO, rising half a clk4 period after p4 starts      |
-| zi, zq  | out       | complex IF output in volts, updated on each rising edge of clk4          |
+| clk_seq | out       | fLO/4 = 108.48 MHz from the rotation divider, low while vdds is down          |
+| if_clk  | out       | sample clock of z at fLO, rising half a clk4 period after p4 starts           |
+| zi, zq  | out       | complex IF output in volts, updated on each rising edge of clk4               |
 
 clk_seq runs as soon as vdds is up, before run rises, as the phase generator's divider does in the
 transistor strip. The model must be compiled from the project root, because it includes its parameter
