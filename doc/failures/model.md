@@ -38,5 +38,8 @@ stated. The gain read at the chosen instant agrees within 0.5 dB at every corner
 
 ### 3.2 CPU time
 
-The bench is budgeted at about 6 CPU-min at tt. The transistor strip takes most of it, because hold must
-last 60 ns (failure 4) and the slow corners settle for about 250 ns after run (failure 3).
+The bench is budgeted at about 6 CPU-min at tt. One run at tt took 374 s of ngspice time on a quiet
+machine (15 s of block parameters and 359 s for the 16781 time points of the strip, build/signoff/model_typical,
+2026-12-21), and 472 s with the four corners side by side (build/signoff/model_c3). The model itself runs in
+well under a second. The transistor strip takes nearly all of it, because hold must last 60 ns (failure 4)
+and the slow corners settle for about 250 ns after run (failure 3).
