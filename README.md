@@ -118,8 +118,11 @@ The active power and power-down rows simulate the routed sequencer (flow_power, 
 
 The drawn sampler (doc/sampler_layout.png) passes the kit's DRC and matches its schematic in LVS
 (`signoff run signoff/sampler.toml`). The crossed corners of the specification's ranges are recorded in
-doc/crossed_corners.md. The row of the real-number model is not built
-yet, so `signoff run` ends SIGNOFF OPEN, with every open item in signoff/pending.
+doc/crossed_corners.md. Every part of the specification is built, and `signoff run` ends SIGNOFF OPEN
+with the open items in signoff/pending. The datasheet is doc/datasheet.md.
+
+The real-number model (doc/model.md) agrees with the transistor strip within 0.30, 0.46, 0.38 and 0.13 dB
+of gain at tt, ss_cold, ss_hot and ff_hot (model_agreement, at most 1.5 dB, build/signoff/model_c3).
 
 The sequencer goes through the stock OpenROAD flow for ihp-sg13g2 at 108.48 MHz (flow/run.py). The
 routed result is timed at the slow and fast Liberty corners with a 5% derate, and the table below gives
@@ -144,12 +147,15 @@ make test     # the project's own tests, then signoff run on every configuration
 `make layout` draws the sampler into build/layout/sampler.gds, and `make blocks` runs the block
 benches at the four corners. `make reference`, `make mismatch` and `make crossed` run the records that are
 too long for CI (records/records.toml): the 2.1 us wakes, six mismatch samples at ss_hot and ff_hot, and
-each block's shortest bench at the crossed corners. `make flow` places and routes the sequencer in
-build/flow and writes the routed netlist that the sleep and power decks simulate. The project needs
-ngspice 45, xschem, Magic, KLayout, Icarus Verilog, Verilator 5, Yosys, OpenROAD with OpenROAD-flow-scripts (FLOW_HOME,
-default /opt/orfs/flow), Python 3 with NumPy, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the
-sign-off command of this workplace, which runs the benches at every corner and judges each figure
-against the locked limits in signoff/. The last line of `signoff run` is its verdict.
+each block's shortest bench at the crossed corners, and `make iip3` sweeps the two-tone level at every
+corner. `make flow` places and routes the sequencer in build/flow and writes the routed netlist that the
+sleep and power decks simulate. `make model` runs the real-number model in Icarus and Verilator, and
+`make model-sweep` and `make model-mismatch` write its records (doc/model.md). The project needs ngspice
+45, xschem, Magic, KLayout, Icarus Verilog, Verilator 5, Yosys, OpenROAD with OpenROAD-flow-scripts
+(FLOW_HOME, default /opt/orfs/flow), Python 3 with NumPy (and Matplotlib for the plots), the IHP SG13G2
+PDK under PDK_ROOT, and `signoff`, the sign-off command of this workplace, which runs the benches at
+every corner and judges each figure against the locked limits in signoff/. The last line of `signoff
+run` is its verdict.
 
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 signoff/pending with its reason.
@@ -162,10 +168,11 @@ signoff/pending with its reason.
 | spice/    | the macro and the sequencer's co-simulation view           |
 | bench/    | ngspice decks of the rows, block benches in bench/blocks/  |
 | measure/  | Python measurements of the decks and their tests           |
-| rtl/, tb/ | sequencer, its testbench and reset test                    |
+| rtl/, tb/ | sequencer, its testbench and reset test, the model's testbench |
+| model/    | real-number model of the strip and its typical parameter set |
 | flow/     | ORFS configuration, SDC and run script of the sequencer    |
 | layout/   | Magic Tcl of the sampler layout, its plot script           |
 | signoff/  | strip.toml, sampler.toml, the locked limits, pending       |
 | records/  | records.toml: the long runs and crossed corners outside CI |
-| doc/      | design review, design failures, crossed corners, layout figure |
+| doc/      | datasheet, block notes, design review, design failures, figures |
 | tests/    | planted faults                                             |
