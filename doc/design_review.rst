@@ -53,8 +53,9 @@ a record.
        the sampler, 9:9 with the 500 fF ADC load in csbpf), RF node at 1.5% of
        CH1, only the spread over corners budgeted.
      - chain.centre_mhz at every corner; sampler_pole and csbpf_pole print
-       the pole angle. The model sweep of RF-node capacitance and shaping poles
-       waits for the model and stands in signoff/pending.
+       the pole angle; ``make model-sweep`` sweeps the RF-node capacitance
+       (0 to 3% of CH1) and the shaping poles (+-20%) in the model
+       (doc/model.md, section 6).
    * - R4
      - Leak shares sized at the wrong corner reach 0.2 at ff_hot, where
        rejection falls to 40 dB.
@@ -73,7 +74,9 @@ a record.
        rising edge of the sample clock if_clk that the macro gives the ADC.
      - chain prints read_spread_db (gain read at the four quarter points, tt)
        and read_margin_ps (sample edge to the nearest rotation edge, every
-       corner); phases_timing prints smp_to_r_ps.
+       corner); phases_timing prints smp_to_r_ps; the model bench prints
+       read_spread_db and rotation_step_db. The spread misses the step by
+       more than 0.3 dB in the model and stands in signoff/pending.
    * - R6
      - Default bridge thresholds make x between 0.1 V and 0.9 V, and Verilog
        counts every clk_seq edge twice.
@@ -205,10 +208,12 @@ a record.
        reversed in one filter is followed by the model's measured pole.
      - medium
      - The layout fault is a CH1 unit of one branch wired to its
-       neighbour's line; the model fault waits for the model.
+       neighbour's line; the model fault swaps the mixer phases p2 and p4
+       at the sampler instance of poplar_core.
      - tests/faults/sampler_unit_swap.patch with its [[fault]] in
-       signoff/sampler.toml (caught by LVS); the model fault is listed in
-       signoff/pending.
+       signoff/sampler.toml (caught by LVS);
+       tests/faults/mixer_phase_swap.patch with its [[fault]] on
+       model_agreement in signoff/strip.toml.
    * - Q7
      - The mismatch run was at tt, while gain is worst at ss_hot and
        rejection at ff_hot.

@@ -195,6 +195,7 @@ STRIP_DECK = """* model bench: transistor strip, wanted tone alone
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/poplar_strip.spice"
+.include "{root}/bench/adc_load.spice"
 
 .param fclk={fclk}
 .param amp_wanted={amplitude}
@@ -218,12 +219,8 @@ cblock   rf_5     rf_in   100p
 
 xcore rf_in clk4 pwr hold run if_ip if_in if_qp if_qn if_clk clk_seq vdd 0 poplar_core
 
-* next ADC, sample clock and sequencer clock loads
-xload1   if_ip    0       cap_cmim w=18.26u l=18.26u
-xload2   if_in    0       cap_cmim w=18.26u l=18.26u
-xload3   if_qp    0       cap_cmim w=18.26u l=18.26u
-xload4   if_qn    0       cap_cmim w=18.26u l=18.26u
-cclock   if_clk   0       20f
+* next ADC with its sample clock, and the sequencer's clock input
+xadc     if_ip    if_in   if_qp   if_qn   if_clk  adc_load
 cseq     clk_seq  0       10f
 
 .option reltol=1e-3 klu

@@ -132,7 +132,32 @@ ff_hot (noise bench, b4_tt and b4_noise) against a stretch goal of 8 dB, nearly 
 
 ## 8. Real-number model
 
-MODEL_SECTION
+model/strip_model.sv runs the charge equations of the strip once per quarter of the LO cycle in Icarus and
+Verilator (doc/model.md). Its parameters come from small-signal runs of the blocks at the same corner: the
+LNTA's transconductance at the wanted and the image frequency with its tilt and output conductance, the
+history and rotating capacitances of each filter with the RF node and the gm-cell loading, the switch
+resistances, and the gm-cell's transconductance and output conductance. The model bench runs those block
+decks, the model, and the transistor strip with the wanted tone alone, and compares the gains. The table
+gives its figures at the four corners (`signoff sim signoff/strip.toml model`, 2026-12-21, run model_c3).
+
+| parameter                               | limit      | tt    | ss_cold | ss_hot | ff_hot |
+|-----------------------------------------|------------|-------|---------|--------|--------|
+| gain, model (dB)                        |            | 37.57 | 32.13   | 30.45  | 40.03  |
+| gain, transistors with extracted sampler (dB) |      | 37.83 | 32.42   | 30.70  | 40.13  |
+| error, with the strip's drift (dB)      | at most 1.5 | 0.30 | 0.46    | 0.38   | 0.13   |
+| passband centre, model (MHz)            |            | 27.26 | 27.43   | 27.23  | 26.04  |
+| rejection of 3fLO + fIF, model (dB)     |            | 50.51 | 52.31   | 51.66  | 47.57  |
+
+The figure shows the model's response at tt to a tone at fLO + f (read at +f) and to one at 3fLO + f
+(read at -f), with the transistor chain's gain and image level at 27.12 MHz (`make model-sweep`,
+2026-12-21).
+
+![Model passband and image response at tt](model_response.png)
+
+Over 100 fixed-seed mismatch samples of the block parameters at tt (`make model-mismatch`, run
+model_mismatch) the model's gain spans 35.46 to 38.86 dB, its centre 26.82 to 27.35 MHz and its rejection
+50.17 to 50.84 dB. The model's four branches share one parameter set, so this record holds no imbalance
+between branches, and its rejection spreads far less than that of the six transistor samples.
 
 ## 9. Sequencer
 
@@ -146,8 +171,8 @@ self-checking testbench runs around the real-number model in Icarus and Verilato
 | routing violations                | 0          | 0      | flow_merged |
 | worst setup slack (ns)            | at least 0 | 5.949  | flow_merged |
 | worst hold slack (ns)             | at least 0 | 0.123  | flow_merged |
-| failed checks of the bench        | 0          | LOGIC_FAILURES | LOGIC_RUN |
-| unknown outputs after reset       | 0          | LOGIC_UNKNOWN  | LOGIC_RUN |
+| failed checks of the bench        | 0          | 0      | logic_main  |
+| unknown outputs after reset       | 0          | 0      | logic_main  |
 
 ## 10. Layout
 
@@ -167,4 +192,23 @@ ss_cold_hv and 32.15 MHz at ff_hot_wcs.
 
 ## 12. Open items
 
-OPEN_ITEMS
+Every limit of the specification is met at the four locked corners and in the six tt mismatch samples,
+except the two stretch rows. The design targets below are missed and stay listed in signoff/pending, each
+with its recorded attempts.
+
+| item                                        | figure                             | target               | record |
+|---------------------------------------------|------------------------------------|----------------------|--------|
+| gain at ss_hot                              | 30.80 dB                           | 31 dB, 1 dB above the limit | doc/failures/chain.md, 4.2 |
+| gain in six ss_hot mismatch samples         | 28.81 dB (sample 6), one refused   | 30 dB                | doc/failures/chain.md, 4.5 |
+| centre in six ff_hot mismatch samples       | 25.58 MHz (sample 2), one refused  | 25.764 MHz           | doc/failures/chain.md, 4.5 |
+| second filter stage's own centre            | 28.76 to 29.21 MHz, 33.53 MHz at ss_cold_hv | 25.764 to 28.476 MHz | doc/failures/csbpf.md, 3 |
+| in-band IIP3, stretch                       | -30.1 to -18.7 dBm                 | -15 dBm              | section 7 |
+| noise figure estimate, stretch              | 22.19 to 23.85 dB                  | 8 dB                 | section 7 |
+| one chain run at tt                         | 738 to 900 s of ngspice time       | 12 CPU-min           | doc/failures/benches.md, 7 |
+| one model bench run at tt                   | 374 s of ngspice time              | 6 CPU-min            | doc/failures/model.md |
+| reference gm from tt to ss_hot              | -3.1 dB (lnta), -2.5 dB (gm_if)    | 1.5 dB               | doc/failures/bias.md |
+| phase generator gap at ff_hot               | 18.2 ps                            | 20 to 60 ps          | doc/failures/phases.md |
+| phase generator edges at ss_hot             | 65.9 ps                            | about 50 ps          | doc/failures/phases.md |
+| header off current at ff_hot                | 8.75 uA                            | 8.5 uA               | doc/failures/header.md |
+| gm-cell leak share at ff_hot                | 0.073                              | 0.06                 | doc/failures/gm_if.md |
+| spread of the four quarter-point reads at tt | 1.85 dB model, 1.24 dB chain      | one rotation step within 0.3 dB | doc/failures/model.md, 3.1 |
