@@ -63,6 +63,7 @@ PARAMETERS = [
 PARAMETER_DECK = """* model bench: block parameters at one corner
 .include "{header}"
 .include "{netlist}"
+.include "{root}/bench/adc_load.spice"
 
 vdds     vdds    0       {{vdd}}
 xbias    vdds    0       nbias pbias vcm bias
@@ -74,10 +75,7 @@ xlnta    rf_in rf hold nbias pbias vdds 0 lnta
 xsampler rf p1 p2 p3 p4 r1 r2 r3 r4 hold i1p i1n q1p q1n 0 sampler
 xgm_if   i1p i1n q1p q1n i2p i2n q2p q2n hold nbias pbias vrest vdds 0 gm_if
 xcsbpf   i2p i2n q2p q2n r1 r2 r3 r4 hold vrest 0 csbpf
-xload1   i2p 0 cap_cmim w=18.26u l=18.26u
-xload2   i2n 0 cap_cmim w=18.26u l=18.26u
-xload3   q2p 0 cap_cmim w=18.26u l=18.26u
-xload4   q2n 0 cap_cmim w=18.26u l=18.26u
+xadc     i2p i2n q2p q2n adc_clk adc_load
 {wires}
 vp1 p1 0 0
 vp2 p2 0 0
@@ -437,7 +435,7 @@ def model_figures(folder, header, netlist, corner):
     # block parameters
     points = "\n".join(LNTA_POINT.format(name=name, frequency=frequency) for name, frequency in LNTA_POINTS)
     wires = wire_loads(ROOT / "spice/poplar_strip.spice", ["rf", "i1p", "i1n", "q1p", "q1n"])
-    text = ngspice(folder, "parameters", PARAMETER_DECK.format(header=header, netlist=netlist, wires=wires,
+    text = ngspice(folder, "parameters", PARAMETER_DECK.format(header=header, netlist=netlist, root=ROOT, wires=wires,
                                                                 lnta_points=points, f_wanted=F_WANTED, f_if=F_IF))
     parameters = block_parameters(text)
     (folder / "strip_params.svh").write_text(include_text(parameters, corner, "measure/model.py"))
