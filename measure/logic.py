@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -140,6 +141,10 @@ def measure():
     on_icarus = parse_counts(icarus_text, bench)
     on_verilator = parse_counts(verilator_text, bench)
     on_reset = parse_counts(reset_text, reset)
+
+    # the simulators' time, for CI's time report
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"Logic CPU time (seconds) = {usage.ru_utime + usage.ru_stime:.1f}")
     return {
         "failures_icarus": on_icarus["failures"],
         "failures_verilator": on_verilator["failures"],

@@ -27,7 +27,7 @@ TILT_OFFSET = 0.25 * F_IF
 
 # run and stop of both the model and the transistor strip (ns)
 RUN_NS = 60.0
-STOP_NS = 320.0
+STOP_NS = 290.0
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ["model/strip_model.sv", "tb/strip_model_tb.sv"]

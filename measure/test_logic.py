@@ -10,8 +10,10 @@ import tempfile
 import unittest
 from pathlib import Path
 
+import cputime
 from logic import parse_counts
 from table import MeasureError
+from testing import printed_figures
 
 HERE = Path(__file__).resolve().parent
 
@@ -81,12 +83,7 @@ class LogicTest(unittest.TestCase):
         }
         done = subprocess.run([sys.executable, str(HERE / "logic.py"), "tb/sequencer_tb.f", "tb/sequencer_reset_tb.f"],
                               capture_output=True, text=True, cwd=self.root, env=environment)
-        figures = {}
-        if done.returncode == 0:
-            for line in done.stdout.splitlines():
-                name, _, value = line.partition(" = ")
-                figures[name] = float(value)
-        return done, figures
+        return done, printed_figures(done)
 
     def test_counts_add_over_simulators(self):
         done, figures = self.run_bench(bench_text(3, 1), bench_text(4), bench_text(2, 5, "sequencer_reset_tb"))
@@ -113,6 +110,11 @@ class LogicTest(unittest.TestCase):
         done, figures = self.run_bench(bench_text(0), bench_text(0), bench_text(0, top="sequencer_reset_tb"))
         self.assertEqual(done.returncode, 0, done.stderr)
         self.assertEqual((figures["failures"], figures["unknown_outputs"]), (0, 0))
+
+    def test_prints_its_time_for_the_report(self):
+        done, _ = self.run_bench(bench_text(0), bench_text(0), bench_text(0, top="sequencer_reset_tb"))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertEqual(len(cputime.COMMAND.findall(done.stdout)), 1)
 
     def test_missing_simulator_fails(self):
         (self.root / "tools/verilator").unlink()

@@ -356,12 +356,28 @@ module sequencer_tb;
         end
     endtask
 
+    real phases[$];
+    real widths[$];
+
+    // en low pulses at every width and phase, then slow clock edges with en
+    // rising while clk is low, unknown and high
+    task automatic sweep_pulses();
+        foreach (widths[w])
+            foreach (phases[p])
+                pulse_en(widths[w], phases[p]);
+        foreach (phases[p]) begin
+            if (p % 4 != 0) continue;
+            slow = 1.0;
+            pulse_en(5.0, phases[p]);
+            slow = 3.0;
+            pulse_en(5.0, phases[p]);
+        end
+        slow = 0.0;
+    endtask
+
     // ------------------------------------------------------------------------
     // Cases on the bench clock
     // ------------------------------------------------------------------------
-
-    real phases[$];
-    real widths[$];
 
     initial begin
         // reset with clk floating, then unknown
@@ -414,19 +430,7 @@ module sequencer_tb;
         phases.push_back(Period / 2.0 + 0.001);
         phases.push_back(Period - 0.001);
         for (int width = 1; width <= 20; width++) widths.push_back(width);
-        foreach (widths[w])
-            foreach (phases[p])
-                pulse_en(widths[w], phases[p]);
-
-        // slow clock edges through x, en rising low, unknown and high
-        foreach (phases[p]) begin
-            if (p % 4 != 0) continue;
-            slow = 1.0;
-            pulse_en(5.0, phases[p]);
-            slow = 3.0;
-            pulse_en(5.0, phases[p]);
-        end
-        slow = 0.0;
+        sweep_pulses();
 
         // sleep again with the clock floating
         @(posedge clk);
@@ -480,17 +484,7 @@ module sequencer_tb;
         judge_level("strip second wake-up");
 
         // en low pulses at clk_seq phases, then slow clk_seq edges
-        foreach (widths[w])
-            foreach (phases[p])
-                pulse_en(widths[w], phases[p]);
-        foreach (phases[p]) begin
-            if (p % 4 != 0) continue;
-            slow = 1.0;
-            pulse_en(5.0, phases[p]);
-            slow = 3.0;
-            pulse_en(5.0, phases[p]);
-        end
-        slow = 0.0;
+        sweep_pulses();
 
         // final sleep
         en = 1'b0;

@@ -121,8 +121,8 @@ The drawn sampler (doc/sampler_layout.png) passes the kit's DRC and matches its 
 doc/crossed_corners.md. Every part of the specification is built, and `signoff run` ends SIGNOFF OPEN
 with the open items in signoff/pending. The datasheet is doc/datasheet.md.
 
-The real-number model (doc/model.md) agrees with the transistor strip within 0.30, 0.46, 0.38 and 0.13 dB
-of gain at tt, ss_cold, ss_hot and ff_hot (model_agreement, at most 1.5 dB, build/signoff/model_c3).
+The real-number model (doc/model.md) agrees with the transistor strip within 0.32, 0.35, 0.38 and 0.20 dB
+of gain at tt, ss_cold, ss_hot and ff_hot (model_agreement, at most 1.5 dB, build/signoff/model_s290).
 
 The sequencer goes through the stock OpenROAD flow for ihp-sg13g2 at 108.48 MHz (flow/run.py). The
 routed result is timed at the slow and fast Liberty corners with a 5% derate, and the table below gives

@@ -138,13 +138,13 @@ LNTA's transconductance at the wanted and the image frequency with its tilt and 
 history and rotating capacitances of each filter with the RF node and the gm-cell loading, the switch
 resistances, and the gm-cell's transconductance and output conductance. The model bench runs those block
 decks, the model, and the transistor strip with the wanted tone alone, and compares the gains. The table
-gives its figures at the four corners (`signoff sim signoff/strip.toml model`, 2026-12-21, run model_c3).
+gives its figures at the four corners (`signoff sim signoff/strip.toml model`, 2026-12-21, run model_s290).
 
 | parameter                               | limit      | tt    | ss_cold | ss_hot | ff_hot |
 |-----------------------------------------|------------|-------|---------|--------|--------|
 | gain, model (dB)                        |            | 37.57 | 32.13   | 30.45  | 40.03  |
-| gain, transistors with extracted sampler (dB) |      | 37.83 | 32.42   | 30.70  | 40.13  |
-| error, with the strip's drift (dB)      | at most 1.5 | 0.30 | 0.46    | 0.38   | 0.13   |
+| gain, transistors with extracted sampler (dB) |      | 37.82 | 32.33   | 30.63  | 40.17  |
+| error, with the strip's drift (dB)      | at most 1.5 | 0.32 | 0.35    | 0.38   | 0.20   |
 | passband centre, model (MHz)            |            | 27.26 | 27.43   | 27.23  | 26.04  |
 | rejection of 3fLO + fIF, model (dB)     |            | 50.51 | 52.31   | 51.66  | 47.57  |
 
@@ -205,7 +205,7 @@ with its recorded attempts.
 | in-band IIP3, stretch                       | -30.1 to -18.7 dBm                 | -15 dBm              | section 7 |
 | noise figure estimate, stretch              | 22.19 to 23.85 dB                  | 8 dB                 | section 7 |
 | one chain run at tt                         | 738 to 900 s of ngspice time       | 12 CPU-min           | doc/failures/benches.md, 7 |
-| one model bench run at tt                   | 374 s of ngspice time              | 6 CPU-min            | doc/failures/model.md |
+| one model bench run at tt                   | 15168 time points, 324 to 377 s    | 6 CPU-min            | doc/failures/model.md |
 | reference gm from tt to ss_hot              | -3.1 dB (lnta), -2.5 dB (gm_if)    | 1.5 dB               | doc/failures/bias.md |
 | phase generator gap at ff_hot               | 18.2 ps                            | 20 to 60 ps          | doc/failures/phases.md |
 | phase generator edges at ss_hot             | 65.9 ps                            | about 50 ps          | doc/failures/phases.md |

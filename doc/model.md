@@ -104,22 +104,22 @@ capacitor.
 
 The bench runs the transistor strip (poplar_core of spice/poplar_strip.spice with the extracted sampler)
 with the wanted tone alone, driving pwr, hold and run from sources through 1 kohm. pwr rises at 0.5 ns,
-hold falls and run rises at 60 ns, and the run stops at 320 ns. The gain is read with the functions of
+hold falls and run rises at 60 ns, and the run stops at 290 ns. The gain is read with the functions of
 measure/chain.py over the last four IF periods. The model runs with the same sequence. error_db is the
 absolute difference of the model's and the strip's gains, plus the magnitude of the strip's drift between
 the halves of its window, so an unsettled strip can make the error larger but never smaller. The
 specification holds error_db within 1.5 dB at every corner (model_agreement).
 
 The table gives the figures of `signoff sim signoff/strip.toml model --corner tt,ss_cold,ss_hot,ff_hot
---samples 0` on 2026-12-21 (build/signoff/model_c3). The chain's figures are those of README.md
+-j 4 --samples 0` on 2026-12-21 (build/signoff/model_s290). The chain's figures are those of README.md
 (build/signoff/b4_mm and b4_ssc).
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |--------|----|---------|--------|--------|
 | model gain_db | 37.57 | 32.13 | 30.45 | 40.03 |
-| strip_gain_db (transistors, this bench) | 37.83 | 32.42 | 30.70 | 40.13 |
-| strip_drift_db | +0.041 | +0.170 | +0.135 | -0.030 |
-| error_db | 0.30 | 0.46 | 0.38 | 0.13 |
+| strip_gain_db (transistors, this bench) | 37.82 | 32.33 | 30.63 | 40.17 |
+| strip_drift_db | +0.077 | +0.157 | +0.208 | -0.063 |
+| error_db | 0.32 | 0.35 | 0.38 | 0.20 |
 | chain gain_db (transistors, chain bench) | 37.83 | 32.57 | 30.80 | 40.12 |
 | model centre_mhz | 27.26 | 27.43 | 27.23 | 26.04 |
 | chain centre_mhz | 27.42 | 27.49 | 27.51 | 26.02 |

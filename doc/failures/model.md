@@ -43,3 +43,9 @@ machine (15 s of block parameters and 359 s for the 16781 time points of the str
 2026-12-21), and 472 s with the four corners side by side (build/signoff/model_c3). The model itself runs in
 well under a second. The transistor strip takes nearly all of it, because hold must last 60 ns (failure 4)
 and the slow corners settle for about 250 ns after run (failure 3).
+
+Since the strip's drift counts in error_db (failure 5), an unsettled end can only raise the error, so the
+run was shortened from 320 to 290 ns. The strip then takes 15168 time points at tt against 16781, 324 s at
+the 21.4 ms a point of the quiet run, and the error stays at most 0.38 dB at every corner (0.32, 0.35,
+0.38 and 0.20 dB, drift at most 0.21 dB, build/signoff/model_s290). That run took 377 s of ngspice time at
+tt beside the last runs of a CI run, so the time that CI prints still depends on the load.
