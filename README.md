@@ -1,8 +1,11 @@
 # poplar-strip
 
-poplar-strip is a discrete-time IF receive strip on IHP SG13G2, built with 1.2 V sg13_lv devices. It
-takes the 433.92 MHz band from a 50 ohm antenna port and gives a complex IF at fLO/16 with at least 30 dB of
-conversion gain, for the keyless-entry and tyre-pressure receiver of an automotive body-control chip.
+poplar-strip is a discrete-time IF receive strip on IHP SG13G2, built with 1.2 V sg13_lv devices, for the
+433.92 MHz keyless-entry and tyre-pressure receiver of an automotive body-control chip. It takes the channel
+at fLO + fIF from a 50 ohm antenna port and gives a complex IF at fIF = fLO/16 with at least 30 dB of
+conversion gain. With the specified clk4 of 1735.68 MHz, fLO is 433.92 MHz and the wanted channel is
+461.04 MHz, where every figure below is measured; a 433.92 MHz carrier then lands near 0 Hz and gives no
+IF. A 433.92 MHz carrier needs clk4 = 64/17 x 433.92 MHz = 1633.58 MHz, at which no row has been run.
 The passband centre is set by the clock and one capacitor ratio. Between polls the macro is powered
 down by its header switch, and a wake-up sequencer brings it back in a bounded time.
 
@@ -40,8 +43,8 @@ The ports of the macro are listed in the table below.
 | port    | direction | function                                                       |
 |---------|-----------|----------------------------------------------------------------|
 | rf_in   | in        | antenna port, 50 ohm, AC-coupled off chip                      |
-| clk4    | in        | 4fLO clock, 1735.68 MHz, rail to rail                          |
-| en      | in        | enable; low powers the strip down                              |
+| clk4    | in        | 4fLO clock, 1735.68 MHz, rail to rail; every figure is measured with a 60 ps ramp through 50 ohm, and slower edges can make the phase generator's divider miscount at the slow corners, for example with a sg13g2_buf_4 driving the pin |
+| en      | in        | enable; low powers the strip down; must be low while vdd comes up, because it is the sequencer's only reset |
 | ready   | out       | high once the strip is receiving                               |
 | if_ip, if_in, if_qp, if_qn | out | complex IF, z = (if_ip - if_in) + j(if_qp - if_qn)  |
 | if_clk  | out       | sample clock for the next ADC, at fLO, rising three quarters of an LO cycle after each rotation edge |

@@ -2,10 +2,16 @@
 
 ## 1. Description
 
-poplar-strip is a discrete-time IF receive strip for the 433.92 MHz band on IHP SG13G2, built with 1.2 V
-sg13_lv devices. It takes the antenna port through an off-chip coupling capacitor and delivers a complex IF
-at fLO/16 = 27.12 MHz to a sampling ADC. The strip is clocked at 4fLO = 1735.68 MHz, and its passband centre
-follows that clock and one capacitor ratio, fc = fLO/(2 pi) arctan(CR/CH).
+poplar-strip is a discrete-time IF receive strip on IHP SG13G2, built with 1.2 V sg13_lv devices, for a
+433.92 MHz keyless-entry and tyre-pressure receiver. It takes the antenna port through an off-chip coupling
+capacitor and delivers a complex IF at fLO/16 = 27.12 MHz to a sampling ADC. The strip is clocked at
+4fLO = 1735.68 MHz, and its passband centre follows that clock and one capacitor ratio,
+fc = fLO/(2 pi) arctan(CR/CH).
+
+With that clock fLO is 433.92 MHz, and the wanted channel, the one that lands at +fIF, is
+fLO + fIF = 461.04 MHz. Every figure of sections 4 to 8 is measured on that channel. A 433.92 MHz carrier
+lands near 0 Hz and gives no IF. To receive a 433.92 MHz carrier, clk4 must be 64/17 x 433.92 MHz =
+1633.58 MHz (fLO = 408.39 MHz, IF and passband centre at 25.52 MHz), and no row has been run at that clock.
 
 A resistive-feedback inverter transconductor (lnta) drives a 25% four-phase passive mixer with windowed
 integration into the history capacitors of a first complex charge-sharing filter (sampler). An inverter
@@ -26,8 +32,8 @@ The pins of the macro are listed in the table below.
 | pin                        | direction | function                                                        |
 |----------------------------|-----------|-----------------------------------------------------------------|
 | rf_in                      | in        | antenna port, 50 ohm source, AC-coupled off chip                |
-| clk4                       | in        | 4fLO clock, 1735.68 MHz, rail to rail                           |
-| en                         | in        | enable, asynchronous; low powers the strip down                 |
+| clk4                       | in        | 4fLO clock, 1735.68 MHz, rail to rail, driven as in section 3    |
+| en                         | in        | enable, asynchronous; low powers the strip down; must be low while vdd comes up, because it is the sequencer's only reset |
 | ready                      | out       | high once the strip is receiving                                |
 | if_ip, if_in, if_qp, if_qn | out       | complex IF, z = (if_ip - if_in) + j (if_qp - if_qn)              |
 | if_clk                     | out       | sample clock for the ADC at fLO, three quarters of an LO cycle after each rotation edge |
@@ -43,6 +49,8 @@ The strip is specified over the conditions below. The locked corners combine the
 | supply vdd         | 1.08  | 1.20    | 1.32  | V    |
 | temperature        | -40   | 25      | 125   | C    |
 | clk4 frequency     |       | 1735.68 |       | MHz  |
+| clk4 drive         |       | 60 ps ramp through 50 ohm |   |      |
+| wanted channel, fLO + fIF |  | 461.04 |     | MHz  |
 | source impedance   |       | 50      |       | ohm  |
 | IF load            |       | 500     |       | fF on each output |
 
@@ -52,6 +60,13 @@ The strip is specified over the conditions below. The locked corners combine the
 | ss_cold | ss      | 1.08 V | -40 C       | wcs                        |
 | ss_hot  | ss      | 1.08 V | 125 C       | wcs                        |
 | ff_hot  | ff      | 1.32 V | 125 C       | bcs                        |
+
+Every figure of the whole strip in this datasheet is measured for the wanted channel at
+fLO + fIF = 461.04 MHz, with clk4 from a linear 60 ps ramp, 0 to vdd, through 50 ohm
+(bench/strip_drive.spice, and the same source in the power, sleep, two-tone and model decks). The phase
+generator's first divider is clocked by clk4 directly, and slower edges can make it miscount at the slow
+corners, for example with a sg13g2_buf_4 driving the pin; the strip then has no LO and gives no IF. A
+433.92 MHz carrier needs the clock of section 1.
 
 ## 4. Receive characteristics
 

@@ -41,6 +41,10 @@ clk_seq starts once vdds is up, about 20 ns after en.
 | 4    | 22         | 193.6 ns  | ready rises                                     |
 | 5    |            |           | en falls, pwr, hold, run and ready fall at once |
 
+en low is the sequencer's only reset; it has no power-on reset. en must therefore be low while vdd comes
+up. With en already high, its nine flops start in any state, and some start states end with ready and
+hold both high, so the strip reports ready while its filters are held at rest, until en falls.
+
 When en rises while clk is high, the gate passes a runt edge, which the RTL counts as the first gated
 edge, so run follows after 9 rising edges of clk. In silicon only the first synchroniser flop can miss
 that edge, so run comes 9 or 10 clk edges after en, and exactly 10 when clk is low as en rises.
