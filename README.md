@@ -4,8 +4,8 @@ poplar-strip is a discrete-time IF receive strip on IHP SG13G2, built with 1.2 V
 433.92 MHz keyless-entry and tyre-pressure receiver of an automotive body-control chip. It takes the channel
 at fLO + fIF from a 50 ohm antenna port and gives a complex IF at fIF = fLO/16 with at least 30 dB of
 conversion gain. With the specified clk4 of 1735.68 MHz, fLO is 433.92 MHz and the wanted channel is
-461.04 MHz, where every figure below is measured; a 433.92 MHz carrier then lands near 0 Hz and gives no
-IF. A 433.92 MHz carrier needs clk4 = 64/17 x 433.92 MHz = 1633.58 MHz, at which no row has been run.
+461.04 MHz, where every figure below is measured. A 433.92 MHz carrier then lands near 0 Hz and gives no
+IF; it needs clk4 = 64/17 x 433.92 MHz = 1633.58 MHz, at which no row has been run.
 The passband centre is set by the clock and one capacitor ratio. Between polls the macro is powered
 down by its header switch, and a wake-up sequencer brings it back in a bounded time.
 

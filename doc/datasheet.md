@@ -9,9 +9,9 @@ capacitor and delivers a complex IF at fLO/16 = 27.12 MHz to a sampling ADC. The
 fc = fLO/(2 pi) arctan(CR/CH).
 
 With that clock fLO is 433.92 MHz, and the wanted channel, the one that lands at +fIF, is
-fLO + fIF = 461.04 MHz. Every figure of sections 4 to 8 is measured on that channel. A 433.92 MHz carrier
-lands near 0 Hz and gives no IF. To receive a 433.92 MHz carrier, clk4 must be 64/17 x 433.92 MHz =
-1633.58 MHz (fLO = 408.39 MHz, IF and passband centre at 25.52 MHz), and no row has been run at that clock.
+fLO + fIF = 461.04 MHz (section 3). A 433.92 MHz carrier lands near 0 Hz and gives no IF. To receive it,
+clk4 must be 64/17 x 433.92 MHz = 1633.58 MHz, where fLO is 408.39 MHz, fIF = fLO/16 is 25.52 MHz and the
+passband centre scales by the same 16/17. No row has been run at that clock.
 
 A resistive-feedback inverter transconductor (lnta) drives a 25% four-phase passive mixer with windowed
 integration into the history capacitors of a first complex charge-sharing filter (sampler). An inverter
